@@ -14,10 +14,12 @@ amp_gain: open-loop gain of the core at mid-swing
 
 * switch controls, range 0, every switch open
 Vaz    az     0 0
-Vazn   az_n   0 {vdd}
 Vrst   rst    0 0
 Vthi   tp_hi  0 0
 Vtlo   tp_lo  0 0
+Vdsw   dsw    0 0
+Vsht   short  0 0
+Vpre   pre    0 0
 Venb   en_b   0 0
 Venc   en_c   0 0
 Vend   en_d   0 0
@@ -30,8 +32,8 @@ Vsam   sample 0 {vdd}
 Vsamn  sample_n 0 0
 
 Xbias  ibias vbp vcp vcn vdda 0  bias_mirror
-Xcore  det o vref amp_in az az_n rst tp_hi tp_lo en_b en_b_n en_c en_c_n en_d en_d_n
-+      vcn vcp vbp vdda 0  integrator_core
+Xcore  det o vref amp_in az rst tp_hi tp_lo en_b en_b_n en_c en_c_n en_d en_d_n
++      dsw short pre vcn vcp vbp vdda 0  integrator_core
 Xsh    o z clamp clamp_z sample sample_n vbp vdda 0  sample_hold
 Xout   z out vbp vdda 0  output_buffer
 

@@ -11,10 +11,10 @@ gain_ratio: range gain ratios, one frame per range
 .include phase_drive.inc
 .include ../cells/rssi_channel.spice
 
-* one frame on each range, switched while det is held
-Venb  en_b_s  0 PWL(0 0 3.25u 0 3.252u {vddd})
-Venc  en_c_s  0 PWL(0 0 7.25u 0 7.252u {vddd})
-Vend  en_d_s  0 PWL(0 0 11.25u 0 11.252u {vddd})
+* one frame on each range, switched when the short ends
+Venb  en_b_s  0 PWL(0 0 3.625u 0 3.627u {vddd})
+Venc  en_c_s  0 PWL(0 0 7.625u 0 7.627u {vddd})
+Vend  en_d_s  0 PWL(0 0 11.625u 0 11.627u {vddd})
 Vtlo  tp_lo_s 0 0
 Renb  en_b_s  en_b_l  50
 Renc  en_c_s  en_c_l  50
@@ -28,33 +28,33 @@ Ipd   det 0 PWL(0 {three_quarters}
 +               12.0u {4 * three_quarters} 12.01u {8 * three_quarters})
 
 Xdut  vdda vddd 0 det vref ibias out
-+     az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l en_b_l en_c_l en_d_l
++     az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l
 +     rssi_channel
 
 * h and z float while the sample gate and the z clamp are open
 .nodeset v(xdut.xsh.h)=0.6 v(xdut.xsh.hs)=0.6 v(xdut.z)=0
 
 .control
-tran 2n 15.2u
+tran 5n 15.4u
 
 * change of o over each window, per second
 let half = v(vdda)[0] / 2
-meas tran t_open0  WHEN v(xdut.clamp)=$&half  FALL=1
+meas tran t_open0  WHEN v(xdut.clamp_z)=$&half FALL=1
 meas tran t_close0 WHEN v(xdut.sample)=$&half FALL=1
 meas tran o_open0  FIND v(xdut.o) AT=$&t_open0
 meas tran o_close0 FIND v(xdut.o) AT=$&t_close0
 let step0 = (o_close0 - o_open0) / (t_close0 - t_open0)
-meas tran t_open1  WHEN v(xdut.clamp)=$&half  FALL=2
+meas tran t_open1  WHEN v(xdut.clamp_z)=$&half FALL=2
 meas tran t_close1 WHEN v(xdut.sample)=$&half FALL=2
 meas tran o_open1  FIND v(xdut.o) AT=$&t_open1
 meas tran o_close1 FIND v(xdut.o) AT=$&t_close1
 let step1 = (o_close1 - o_open1) / (t_close1 - t_open1)
-meas tran t_open2  WHEN v(xdut.clamp)=$&half  FALL=3
+meas tran t_open2  WHEN v(xdut.clamp_z)=$&half FALL=3
 meas tran t_close2 WHEN v(xdut.sample)=$&half FALL=3
 meas tran o_open2  FIND v(xdut.o) AT=$&t_open2
 meas tran o_close2 FIND v(xdut.o) AT=$&t_close2
 let step2 = (o_close2 - o_open2) / (t_close2 - t_open2)
-meas tran t_open3  WHEN v(xdut.clamp)=$&half  FALL=4
+meas tran t_open3  WHEN v(xdut.clamp_z)=$&half FALL=4
 meas tran t_close3 WHEN v(xdut.sample)=$&half FALL=4
 meas tran o_open3  FIND v(xdut.o) AT=$&t_open3
 meas tran o_close3 FIND v(xdut.o) AT=$&t_close3

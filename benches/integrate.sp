@@ -1,8 +1,12 @@
-integrate: detector-node hold over a full-scale ramp
+integrate: detector node in the window and at the reset edges
 * ----------------------------------------------------------------------------
 * integrate.sp
-* Detector-node deviation over a full-scale ramp
+* Detector-node bias, hold and reset kick, one range
 * ----------------------------------------------------------------------------
+
+* Frame 0 is dark and frame 1 at full scale, scaled with the corner's MIM so
+* that o moves 1.5 V at every corner. The run ends after the reference
+* release of frame 2, so the reset that follows the full-scale frame is seen.
 
 .param range_index = 0
 .param vddd = 1.2
@@ -23,24 +27,44 @@ Renc  en_c_s  en_c_l  50
 Rend  en_d_s  en_d_l  50
 Rtlo  tp_lo_s tp_lo_l 50
 
-* Full scale from the second frame on, scaled with the corner's MIM so that o
-* moves 1.5 V within the window at every corner.
 Ipd   det 0 PWL(0 0 4.0u 0 4.01u {full_scale * unit_scale})
 
 Xdut  vdda vddd 0 det vref ibias out
-+     az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l en_b_l en_c_l en_d_l
++     az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l
 +     rssi_channel
 
-* h and z float while the sample gate and the z clamp are open
+* Replica of the amplifier's PMOS source at its own gate voltage, for the
+* saturation voltage that the headroom figure is held against
+Brep  rep_gate 0 V = v(xdut.vbp)
+Vrep  rep_drain 0 {vdd - 0.4}
+Xrep  rep_drain rep_gate vdda vdda sg13_hv_pmos w=120u l=2u ng=30
+
 .nodeset v(xdut.xsh.h)=0.6 v(xdut.xsh.hs)=0.6 v(xdut.z)=0
+.save v(det) v(vref) v(vdda) v(xdut.o) v(xdut.clamp_z) v(xdut.sample) v(xdut.xcore.rst_g) v(xdut.xcore.xamp_p1)
+.save @n.xrep.nsg13_hv_pmos[vdss]
 
 .control
-tran 2n 7.2u
-
-* From 5 ns after the reference release, when its switch is off, until o has
-* moved 1.5 V, which ends before the sample gate starts to switch.
+tran 2n 9.2u
 let half = v(vdda)[0] / 2
-meas tran t_release WHEN v(xdut.rst)=$&half FALL=2
+let deviation = v(det) - v(vref)
+
+* windows of frames 0 and 1, from the z clamp release to the sample opening
+meas tran t_open0  WHEN v(xdut.clamp_z)=$&half FALL=1
+meas tran t_close0 WHEN v(xdut.sample)=$&half  FALL=1
+meas tran t_open1  WHEN v(xdut.clamp_z)=$&half FALL=2
+meas tran t_close1 WHEN v(xdut.sample)=$&half  FALL=2
+meas tran dark_high MAX deviation FROM=$&t_open0 TO=$&t_close0
+meas tran dark_low  MIN deviation FROM=$&t_open0 TO=$&t_close0
+meas tran full_high MAX deviation FROM=$&t_open1 TO=$&t_close1
+meas tran full_low  MIN deviation FROM=$&t_open1 TO=$&t_close1
+let bias_dark_mv = 1000 * max(abs(dark_high), abs(dark_low))
+let bias_full_mv = 1000 * max(abs(full_high), abs(full_low))
+let detector_bias_mv = max(bias_dark_mv, bias_full_mv)
+print bias_dark_mv bias_full_mv detector_bias_mv
+
+* detector change over a 1.5 V swing, from 5 ns after the reference switch's
+* gate has fallen to vref, when the switch is off
+meas tran t_release WHEN v(xdut.xcore.rst_g)=1.0 FALL=2
 let t_start = t_release + 5n
 meas tran det_release FIND v(det) AT=$&t_start
 meas tran o_release FIND v(xdut.o) AT=$&t_start
@@ -48,9 +72,32 @@ let o_end = o_release + 1.5
 meas tran t_end WHEN v(xdut.o)=$&o_end RISE=1 FROM=$&t_start
 meas tran det_high MAX v(det) FROM=$&t_start TO=$&t_end
 meas tran det_low  MIN v(det) FROM=$&t_start TO=$&t_end
-
 let dev_high = abs(det_high - det_release)
 let dev_low = abs(det_low - det_release)
 let detector_change_mv = 500 * (dev_high + dev_low + abs(dev_high - dev_low))
 print detector_change_mv
+
+* reset edges after the dark frame, up to the full-scale current's start,
+* and the whole reset after the full-scale frame, from the sample opening to
+* the next reference release
+meas tran dark_kick_high MAX deviation FROM=$&t_close0 TO=3.9u
+meas tran dark_kick_low  MIN deviation FROM=$&t_close0 TO=3.9u
+let dark_kick_mv = 1000 * max(abs(dark_kick_high), abs(dark_kick_low))
+print dark_kick_mv
+meas tran t_kick_end WHEN v(xdut.xcore.rst_g)=1.0 FALL=3
+meas tran kick_high MAX deviation FROM=$&t_close1 TO=$&t_kick_end
+meas tran kick_low  MIN deviation FROM=$&t_close1 TO=$&t_kick_end
+let detector_kick_mv = 1000 * max(abs(kick_high), abs(kick_low))
+print detector_kick_mv
+meas tran vref_low MIN v(vref) FROM=$&t_close1 TO=$&t_kick_end
+let vref_dip_mv = 1000 * (1.0 - vref_low)
+print vref_dip_mv
+
+* headroom of the amplifier's PMOS source at the top of o
+let source_vsd_wave = v(vdda) - v(xdut.xcore.xamp_p1)
+meas tran source_vsd FIND source_vsd_wave AT=$&t_close1
+meas tran source_vdsat FIND @n.xrep.nsg13_hv_pmos[vdss] AT=$&t_close1
+meas tran o_top FIND v(xdut.o) AT=$&t_close1
+let amp_source_margin_mv = 1000 * (source_vsd - source_vdsat)
+print amp_source_margin_mv
 .endc

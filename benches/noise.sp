@@ -15,38 +15,46 @@ noise: input-referred noise estimate, 1 pF range
 .param inject_det = 0
 
 .include bench_env.inc
+.include ../cells/rssi_channel.spice
 
 Ipd    det 0 DC 0 AC 1
 
-* switch controls at vdda level, 50 Ohm each
-Vaz    az_s    0 DC 0      PULSE({vdd} 0 0.875u 2n 2n 2.373u 4u)
-Vazn   az_n_s  0 DC {vdd}  PULSE(0 {vdd} 0.875u 2n 2n 2.373u 4u)
-Vrst   rst_s   0 DC 0      PULSE({vdd} 0 1.000u 2n 2n 2.248u 4u)
-Vthi   thi_s   0 DC 0      PULSE({vdd} 0 1.000u 2n 2n 2.248u 4u)
-Vcl    cl_s    0 DC 0      PULSE({vdd} 0 1.125u 2n 2n 2.373u 4u)
-Vclz   clz_s   0 DC 0      PULSE(0 {vdd} 0.625u 2n 2n 0.498u 4u)
-Vsam   sam_s   0 DC {vdd}  PULSE(0 {vdd} 0.750u 2n 2n 2.373u 4u)
-Vsamn  samn_s  0 DC 0      PULSE({vdd} 0 0.750u 2n 2n 2.373u 4u)
-Raz    az_s    az      50
-Razn   az_n_s  az_n    50
-Rrst   rst_s   rst     50
-Rthi   thi_s   tp_hi   50
-Rcl    cl_s    clamp   50
-Rclz   clz_s   clamp_z 50
-Rsam   sam_s   sample  50
-Rsamn  samn_s  sample_n 50
-Vtlo   tp_lo   0 0
-Venb   en_b    0 0
-Venc   en_c    0 0
-Vend   en_d    0 0
-Venbn  en_b_n  0 {vdd}
-Vencn  en_c_n  0 {vdd}
-Vendn  en_d_n  0 {vdd}
+* switch drivers at vddd level through 50 Ohm, as the sequencer's phases:
+* the DC values hold the integration state for .ac and .noise, and the
+* pulses run one frame in transient through the channel's own buffers and
+* level shifters
+Vaz    az_s      0 DC 0       PULSE({vddd} 0 0.875u 2n 2n 2623n 4u)
+Vrst   rst_s     0 DC 0       PULSE({vddd} 0 1.000u 2n 2n 2373n 4u)
+Vthi   tp_hi_s   0 DC 0       PULSE({vddd} 0 1.000u 2n 2n 2498n 4u)
+Vcl    clamp_s   0 DC 0       PULSE({vddd} 0 1.000u 2n 2n 2748n 4u)
+Vclz   clamp_z_s 0 DC 0       PULSE(0 {vddd} 0.625u 2n 2n 623n 4u)
+Vsam   sample_s  0 DC {vddd}  PULSE(0 {vddd} 0.750u 2n 2n 2498n 4u)
+Vdsw   dsw_s     0 DC {vddd}  PULSE(0 {vddd} 0.750u 2n 2n 2623n 4u)
+Vsht   short_s   0 DC 0       PULSE(0 {vddd} 3.500u 2n 2n 123n 4u)
+Vpre   pre_s     0 DC 0       PULSE({vddd} 0 0.625u 2n 2n 2998n 4u)
+Raz    az_s      az_l      50
+Rrst   rst_s     rst_l     50
+Rthi   tp_hi_s   tp_hi_l   50
+Rcl    clamp_s   clamp_l   50
+Rclz   clamp_z_s clamp_z_l 50
+Rsam   sample_s  sample_l  50
+Rdsw   dsw_s     dsw_l     50
+Rsht   short_s   short_l   50
+Rpre   pre_s     pre_l     50
+Vtlo   tp_lo_l   0 0
+Venb   en_b_l    0 0
+Venc   en_c_l    0 0
+Vend   en_d_l    0 0
+
+Xdrv   vdda vddd 0
++      az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l
++      az rst tp_hi tp_lo clamp clamp_z sample sample_n dsw short pre en_b en_b_n en_c en_c_n en_d en_d_n
++      channel_drivers
 
 * the channel's analog path, 1 pF range
 Xbias  ibias vbp vcp vcn vdda 0  bias_mirror
-Xcore  det o vref amp_in az az_n rst tp_hi tp_lo en_b en_b_n en_c en_c_n en_d en_d_n
-+      vcn vcp vbp vdda 0  integrator_core
+Xcore  det o vref amp_in az rst tp_hi tp_lo en_b en_b_n en_c en_c_n en_d en_d_n
++      dsw short pre vcn vcp vbp vdda 0  integrator_core
 Xsh    o z clamp clamp_z sample sample_n vbp vdda 0  sample_hold
 Xout   z out vbp vdda 0  output_buffer
 .nodeset v(z)=0
@@ -60,11 +68,12 @@ Ldet   det    vref 1g
 Vunit  unit_pf 0 {1e12 * mim_unit}
 
 * Test charges of 1 fC, in runs of their own, on the gate just after the
-* auto-zero release and on det just after the reference release. The post
-* script takes each run's held out less the run without a charge.
-Vqg    qg_s  0 PWL(0 0 0.880u 0 0.881u {inject_gate})
+* auto-zero release and on det just after the reference release, whose gate
+* falls over about 40 ns. The post script takes each run's held out less the
+* run without a charge.
+Vqg    qg_s  0 PWL(0 0 0.890u 0 0.891u {inject_gate})
 Cqg    qg_s  amp_in 1f
-Vqd    qd_s  0 PWL(0 0 1.005u 0 1.006u {inject_det})
+Vqd    qd_s  0 PWL(0 0 1.050u 0 1.051u {inject_det})
 Cqd    qd_s  det 1f
 
 .options method=gear reltol=1e-4
@@ -74,11 +83,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* continuous noise at z, ahead of the output follower, and at out
-noise v(z) ipd dec 20 1k 1g
+* continuous noise at z, ahead of the output follower, and at out, from 1 Hz
+* so that the post script can take the output follower's lower bound
+noise v(z) ipd dec 20 1 1g
 setplot noise1
 wrdata z_noise.txt onoise_spectrum
-noise v(out) ipd dec 20 1k 1g
+noise v(out) ipd dec 20 1 1g
 setplot noise3
 wrdata output_noise.txt onoise_spectrum
 

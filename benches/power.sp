@@ -25,7 +25,7 @@ Rten   test_en_s test_en 50
 Ipd    det 0 PWL(0 0 0.2u 0 0.21u 0.5625u)
 
 Xdut   vdda vddd 0 det vref ibias out
-+      az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l en_b_l en_c_l en_d_l
++      az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l
 +      rssi_channel
 
 .nodeset v(xdut.xsh.h)=0.6 v(xdut.xsh.hs)=0.6 v(xdut.z)=0

@@ -21,22 +21,24 @@ aseq_pins [clk rst_n range1 range0 test_en]
 * vector. The delay stands for clock to output of the synthesised flops.
 aseq [seq_clk seq_rst_n seq_range1 seq_range0 seq_test_en]
 +    [seq_az seq_rst seq_tp_hi seq_tp_lo seq_clamp seq_clamp_z seq_sample
-+     seq_en_b seq_en_c seq_en_d seq_valid] null seq_rtl
++     seq_dsw seq_short seq_pre seq_en_b seq_en_c seq_en_d seq_valid] null seq_rtl
 .model seq_rtl d_cosim simulation="ivlng" delay=1n
 + sim_args=["$ROOT/build/rtl/rssi_sequencer.vvp"]
 
 * logic to phases
-* az, rst, tp_hi and clamp arrive inverted from the wrapper and are inverted
-* back here, so that the operating point, taken before the logic has run,
-* finds the channel in its reset state.
-aseq_inv_az    seq_az    seq_az_p    seq_inverter
-aseq_inv_rst   seq_rst   seq_rst_p   seq_inverter
-aseq_inv_tp_hi seq_tp_hi seq_tp_hi_p seq_inverter
-aseq_inv_clamp seq_clamp seq_clamp_p seq_inverter
+* The phases that the reset state asserts arrive inverted from the wrapper
+* and are inverted back here, so that the operating point, taken before the
+* logic has run, finds the channel in its reset state.
+aseq_inv_az     seq_az     seq_az_p     seq_inverter
+aseq_inv_rst    seq_rst    seq_rst_p    seq_inverter
+aseq_inv_tp_hi  seq_tp_hi  seq_tp_hi_p  seq_inverter
+aseq_inv_clamp  seq_clamp  seq_clamp_p  seq_inverter
+aseq_inv_sample seq_sample seq_sample_p seq_inverter
+aseq_inv_pre    seq_pre    seq_pre_p    seq_inverter
 .model seq_inverter d_inverter rise_delay=1p fall_delay=1p
-aseq_phases [seq_az_p seq_rst_p seq_tp_hi_p seq_tp_lo seq_clamp_p seq_clamp_z seq_sample
-+            seq_en_b seq_en_c seq_en_d seq_valid]
+aseq_phases [seq_az_p seq_rst_p seq_tp_hi_p seq_tp_lo seq_clamp_p seq_clamp_z seq_sample_p
++            seq_dsw seq_short seq_pre_p seq_en_b seq_en_c seq_en_d seq_valid]
 +           [az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l
-+            en_b_l en_c_l en_d_l valid] seq_phases
++            dsw_l short_l pre_l en_b_l en_c_l en_d_l valid] seq_phases
 .model seq_phases dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
 + input_load=1f t_rise=1n t_fall=1n

@@ -4,29 +4,32 @@ test_mode: charge-injection test step against a dark frame
 * Test-mode step against a dark frame, one range
 * ----------------------------------------------------------------------------
 
-* No light. Frame 0 starts the channel, frame 1 is a dark frame on the range
-* under test and frame 2 a test frame, in which the test plate falls from
-* vref to vss and puts Ct*vref on det. The step at o is the change over the
-* test frame's window less the dark frame's, against vref*Ct/Cf, where Ct is
-* one MIM unit and Cf two units for each range step. The same step is read
-* at out against the fixed output-path gain.
+* No light. Frame 0 is a dark frame and frame 1 a test frame, in which the
+* test plate falls from vref to vss and puts Ct*vref on det. The step at o
+* is the change over the test frame's window less the dark frame's, against
+* vref*Ct/Cf, where Ct is one MIM unit and Cf two units for each range step.
+* The same step is read at out, where valid would end, against the stated
+* output-path gain. The phases are the sequencer's, driven as logic pulses
+* through the channel's own buffers and level shifters, because the logic in
+* the loop doubled the run time. The channel bench runs the sequencer itself.
 
 .param range_index = 0
 .param vddd = 1.2
-.param output_path_gain = 0.97
+.param output_path_gain = 0.985
 
 .include bench_env.inc
-.include clock_drive.inc
-.include sequencer_drive.inc
+.include phase_drive.inc
 .include ../cells/rssi_channel.spice
 
-* range from reset, test mode asked for during frame 1
-Vr1    range1_s  0 {vddd * floor(range_index / 2)}
-Vr0    range0_s  0 {vddd * (range_index - 2 * floor(range_index / 2))}
-Vten   test_en_s 0 PWL(0 0 5.76u 0 5.762u {vddd})
-Rr1    range1_s  range1  50
-Rr0    range0_s  range0  50
-Rten   test_en_s test_en 50
+* range lines, and the test plate in frame 1
+Venb   en_b_s  0 {vddd * (range_index >= 1)}
+Venc   en_c_s  0 {vddd * (range_index >= 2)}
+Vend   en_d_s  0 {vddd * (range_index >= 3)}
+Vtlo   tp_lo_s 0 PULSE(0 {vddd} 5.750u 2n 2n 1248n 8u)
+Renb   en_b_s  en_b_l  50
+Renc   en_c_s  en_c_l  50
+Rend   en_d_s  en_d_l  50
+Rtlo   tp_lo_s tp_lo_l 50
 
 Ipd    det 0 0
 
@@ -35,21 +38,20 @@ Vunits cf_units 0 {2 * pow(2, range_index)}
 Vgain  path_gain 0 {output_path_gain}
 
 Xdut   vdda vddd 0 det vref ibias out
-+      az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l en_b_l en_c_l en_d_l
++      az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l
 +      rssi_channel
 
 .nodeset v(xdut.xsh.h)=0.6 v(xdut.xsh.hs)=0.6 v(xdut.z)=0
 
 .control
-tran 2n 13.5u
+tran 2n 8.6u
 let half = v(vdda)[0] / 2
-let logic_half = v(vddd)[0] / 2
 
 * change of o over the dark and the test window
-meas tran t_open_dark WHEN v(xdut.clamp)=$&half FALL=2
-meas tran t_close_dark WHEN v(xdut.sample)=$&half FALL=2
-meas tran t_open_test WHEN v(xdut.clamp)=$&half FALL=3
-meas tran t_close_test WHEN v(xdut.sample)=$&half FALL=3
+meas tran t_open_dark WHEN v(xdut.clamp_z)=$&half FALL=1
+meas tran t_close_dark WHEN v(xdut.sample)=$&half FALL=1
+meas tran t_open_test WHEN v(xdut.clamp_z)=$&half FALL=2
+meas tran t_close_test WHEN v(xdut.sample)=$&half FALL=2
 meas tran o_open_dark FIND v(xdut.o) AT=$&t_open_dark
 meas tran o_close_dark FIND v(xdut.o) AT=$&t_close_dark
 meas tran o_open_test FIND v(xdut.o) AT=$&t_open_test
@@ -61,13 +63,9 @@ let step = (o_close_test - o_open_test) - (o_close_dark - o_open_dark)
 let step_error_pct = 100 * (step / ideal - 1)
 print step_error_pct
 
-* the same step at out, each held value at the end of its valid
-meas tran t_dark_end WHEN v(valid)=$&logic_half FALL=2
-meas tran t_test_end WHEN v(valid)=$&logic_half FALL=3
-let t_dark_read = t_dark_end - 2n
-let t_test_read = t_test_end - 2n
-meas tran out_dark FIND v(out) AT=$&t_dark_read
-meas tran out_test FIND v(out) AT=$&t_test_read
+* the same step at out, each held value 2 ns before valid would fall
+meas tran out_dark FIND v(out) AT=4.498u
+meas tran out_test FIND v(out) AT=8.498u
 let step_out_error_pct = 100 * ((out_test - out_dark) / (v(path_gain)[0] * ideal) - 1)
 print step_out_error_pct
 .endc

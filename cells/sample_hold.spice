@@ -41,9 +41,11 @@ XMxc      xc   clamp  vss  vss  sg13_hv_nmos w=1u l=0.45u   ; 1.5 kOhm on, small
 * First follower
 * ----------------------------------------------------------------------------
 
-XMsf1     vss  x    s1    s1    sg13_hv_pmos w=80u l=0.5u ng=8   ; wide for gm, 1/gm 5.2 kOhm at 10 uA, VSG 0.75 V at ss -40 C
-XMsrc1a   s1   vbp  vdda  vdda  sg13_hv_pmos w=4u  l=2u          ; shared source unit, 5 uA
-XMsrc1b   s1   vbp  vdda  vdda  sg13_hv_pmos w=4u  l=2u          ; shared source unit, 5 uA
+XMsf1     vss  x    s1    s1    sg13_hv_pmos w=80u l=0.5u ng=8   ; wide for gm, 1/gm 2.6 kOhm at 20 uA, VSG 0.75 V at ss -40 C
+XMsrc1a   s1   vbp  vdda  vdda  sg13_hv_pmos w=4u  l=2u          ; four shared 5 uA units
+XMsrc1b   s1   vbp  vdda  vdda  sg13_hv_pmos w=4u  l=2u
+XMsrc1c   s1   vbp  vdda  vdda  sg13_hv_pmos w=4u  l=2u
+XMsrc1d   s1   vbp  vdda  vdda  sg13_hv_pmos w=4u  l=2u
 Xcnw1     s1   vss  cparasitic c=25f                             ; SF1 n-well, estimated
 
 * ----------------------------------------------------------------------------
@@ -51,10 +53,16 @@ Xcnw1     s1   vss  cparasitic c=25f                             ; SF1 n-well, e
 * ----------------------------------------------------------------------------
 
 * Ch + C2 must settle from the sample closing to the z clamp release after a
-* bright frame. SF1's 1/gm already gives 42 ns on 8 pF, so the series
-* resistor is kept small and the hold band limit is about 30 ns, not 100 ns.
-XMsn      s1   sample    hs   vss   sg13_hv_nmos w=4u  l=0.45u   ; low end of s1, with XMsp 0.35 to 1.05 kOhm
-XMsp      s1   sample_n  hs   vdda  sg13_hv_pmos w=10u l=0.4u    ; high end of s1, wider for hole mobility
+* bright frame. SF1's 1/gm already gives 21 ns on 8 pF, so the series
+* resistor is kept small. h lags x by that constant with z clamped and by
+* about half of it once z floats, which stretches the window for a ramp by
+* the difference, so SF1 runs at 20 uA to keep it near 0.5 %.
+* The gates take about 10 ns to switch through their resistors: a faster
+* edge kicked s1 and, through SF1, x and Cls, o and det by about 1 mV.
+XRsg      sample   sample_g  vss  rhigh w=0.5u l=100u
+XRsgn     sample_n sample_gn vss  rhigh w=0.5u l=100u
+XMsn      s1   sample_g   hs   vss   sg13_hv_nmos w=4u  l=0.45u   ; low end of s1, with XMsp 0.35 to 1.05 kOhm
+XMsp      s1   sample_gn  hs   vdda  sg13_hv_pmos w=10u l=0.4u    ; high end of s1, wider for hole mobility
 XRhs      hs   h         vss  rppd w=1u l=3u                     ; 0.84 kOhm
 
 * ----------------------------------------------------------------------------

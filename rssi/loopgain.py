@@ -50,13 +50,30 @@ def margin_from_files(folder, mode):
     return phase_margin(frequency, gain), abs(gain[0])
 
 
+RESET_STATES = ("reset_end", "reset_short", "reset_recharge", "reset_clamped")
+
+
+def worst_margin(margins):
+    """(name, margin) of the smallest phase margin of {name: degrees}."""
+    if not margins:
+        raise BenchDataError("no loop state was measured")
+    name = min(margins, key=margins.get)
+    return name, margins[name]
+
+
 def main():
     folder = run_folder()
-    for mode in ("reset", "integrate"):
+    reset_margins = {}
+    for mode in ("integrate",) + RESET_STATES:
         (margin, unity), low_gain = margin_from_files(folder, mode)
         print(f"pm_{mode}_deg = {margin:.3f}")
         print(f"unity_{mode}_mhz = {unity / 1e6:.3f}")
         print(f"low_gain_{mode}_db = {20 * np.log10(low_gain):.2f}")
+        if mode in RESET_STATES:
+            reset_margins[mode] = margin
+    name, margin = worst_margin(reset_margins)
+    print(f"pm_reset_deg = {margin:.3f}")
+    print(f"worst_reset_state = {RESET_STATES.index(name)}")
 
 
 if __name__ == "__main__":

@@ -15,6 +15,10 @@ ELECTRON = 1.602176634e-19
 WINDOW = 2e-6
 TEST_CHARGE = 1e-15
 
+# The output follower's noise is sampled once, and a reading is referred to a
+# dark level taken at most this long before, which removes what is slower.
+DARK_INTERVAL = 1e-3
+
 
 def _spectrum_arrays(frequency, density):
     frequency = np.asarray(frequency, float)
@@ -31,9 +35,14 @@ def double_sampling_rms(frequency, density, window=WINDOW):
     return math.sqrt(np.trapezoid(density ** 2 * weight, frequency))
 
 
-def single_sample_rms(frequency, density):
-    """rms of one sample, from a one-sided density in V/sqrt(Hz)."""
+def single_sample_rms(frequency, density, lowest=0.0):
+    """rms of one sample, from a one-sided density in V/sqrt(Hz), above lowest (Hz)."""
     frequency, density = _spectrum_arrays(frequency, density)
+    if lowest > 0:
+        if frequency[0] > lowest:
+            raise BenchDataError(f"the spectrum starts at {frequency[0]:g} Hz, above {lowest:g} Hz")
+        density = np.interp(np.concatenate(([lowest], frequency[frequency > lowest])), frequency, density)
+        frequency = np.concatenate(([lowest], frequency[frequency > lowest]))
     return math.sqrt(np.trapezoid(density ** 2, frequency))
 
 
@@ -86,7 +95,7 @@ def terms_from_run(folder, temp_c):
     if gain <= 0:
         raise BenchDataError("the channel's charge gain is not positive")
     unit = values["unit_farad"]
-    cls, c_couple, c_c, c_test = 8 * unit, 8 * unit, 4 * unit, unit
+    cls, c_couple, c_c, c_test = 8 * unit, 8 * unit, 8 * unit, unit
 
     def electrons(out_volts):
         return out_volts / gain / ELECTRON
@@ -106,7 +115,7 @@ def terms_from_run(folder, temp_c):
     c_det = 1e-12 + 2 * unit + c_c + c_test
     return {
         "double_sampled": electrons(double_sampling_rms(frequency, ahead)),
-        "output_follower": electrons(single_sample_rms(frequency, behind)),
+        "output_follower": electrons(single_sample_rms(frequency, behind, 1 / (2 * math.pi * DARK_INTERVAL))),
         "x_clamp": electrons(ktc_volts(c_x, temp_c) * out / x),
         "z_clamp": electrons(ktc_volts(c_z, temp_c) * follower),
         "auto_zero": charge_electrons(c_gate, gate_residue),

@@ -17,6 +17,9 @@ module rssi_sequencer (
   output logic       clamp,
   output logic       clamp_z,
   output logic       sample,
+  output logic       dsw,
+  output logic       short,
+  output logic       pre,
   output logic       en_b,
   output logic       en_c,
   output logic       en_d,
@@ -27,23 +30,45 @@ module rssi_sequencer (
   // Phase table, in half cycles of the frame
   // --------------------------------------------------------------------------
 
-  // A phase is asserted from its start up to, not including, its stop. Starts
-  // and stops fall on rising edges when even and on falling edges when odd.
-  localparam int AZ_START      = 26,  AZ_STOP      = 7;
-  localparam int RST_START     = 26,  RST_STOP     = 8;
-  localparam int CLAMP_START   = 28,  CLAMP_STOP   = 9;
-  localparam int CLAMP_Z_START = 5,   CLAMP_Z_STOP = 9;
-  localparam int SAMPLE_START  = 6,   SAMPLE_STOP  = 25;
-  localparam int TP_LO_START   = 14,  TP_LO_STOP   = 24;
-  localparam int VALID_START   = 26,  VALID_STOP   = 5;
-  localparam int TAKE_CYCLE    = 13;  // half cycle 26, 3.25 us
+  // A phase is asserted from its start up to, not including, its stop, and
+  // wraps into the next frame when the stop is the smaller. Even half cycles
+  // begin on rising clock edges, odd ones on falling edges.
+  localparam int PHASES = 11;
 
-  function automatic logic inside_phase(input logic [4:0] half, input int start, input int stop);
+  typedef enum int {
+    AZ, RST, TP_HI, TP_LO, CLAMP, CLAMP_Z, SAMPLE, DSW, SHORT, PRE, VALID
+  } phase_t;
+
+  function automatic logic in_phase(input logic [4:0] half, input int start, input int stop);
     if (start < stop)
       return (half >= start) && (half < stop);
     else
       return (half >= start) || (half < stop);
   endfunction
+
+  function automatic logic [PHASES-1:0] schedule(input logic [4:0] half);
+    schedule[AZ]      = in_phase(half, 28, 7);
+    schedule[RST]     = in_phase(half, 27, 8);
+    schedule[TP_HI]   = in_phase(half, 28, 8);
+    schedule[TP_LO]   = in_phase(half, 14, 24);
+    schedule[CLAMP]   = in_phase(half, 30, 8);
+    schedule[CLAMP_Z] = in_phase(half, 5,  10);
+    schedule[SAMPLE]  = in_phase(half, 6,  26);
+    schedule[DSW]     = in_phase(half, 6,  27);
+    schedule[SHORT]   = in_phase(half, 28, 29);
+    schedule[PRE]     = in_phase(half, 29, 5);
+    schedule[VALID]   = in_phase(half, 27, 4);
+  endfunction
+
+  // Range and test requests are taken at the edge that ends the short, when
+  // fb, o and every selected plate sit at Veq.
+  localparam int TAKE_HALF   = 29;
+  localparam int SAMPLE_HALF = 26;
+
+  // The reset state is the end of a frame, with the hold tracking so that
+  // the first frame starts from a settled hold.
+  localparam logic [PHASES-1:0] RESET_STATE =
+    (1 << AZ) | (1 << RST) | (1 << TP_HI) | (1 << CLAMP) | (1 << SAMPLE) | (1 << PRE);
 
   // --------------------------------------------------------------------------
   // Reset synchroniser
@@ -63,7 +88,7 @@ module rssi_sequencer (
   // --------------------------------------------------------------------------
 
   // The counter rests at 15 in reset, so the first rising edge after the
-  // release is half cycle 0 of the first whole frame.
+  // release begins half cycle 0 of the first whole frame.
   logic [3:0] cycle;
   logic [3:0] cycle_next;
   logic [4:0] half_rise;
@@ -89,7 +114,6 @@ module rssi_sequencer (
   logic [2:0] request_last;
   logic       range_stable;
   logic       test_stable;
-  logic       take;
 
   always_ff @(posedge clk or negedge sync_rst_n)
     if (!sync_rst_n) begin
@@ -104,85 +128,78 @@ module rssi_sequencer (
 
   assign range_stable = request_sync[2:1] == request_last[2:1];
   assign test_stable  = request_sync[0]   == request_last[0];
-  assign take         = cycle_next == TAKE_CYCLE;
 
   // --------------------------------------------------------------------------
-  // Rising-edge registers
+  // Frame state
   // --------------------------------------------------------------------------
 
-  logic az_rise, rst_rise, clamp_rise, sample_rise, tp_lo_rise, valid_rise;
-  logic test_frame, primed;
+  // valid stays low until a window has been sampled on the range and mode
+  // that the pins asked for: taken sets armed, and the next sample opening
+  // then sets primed.
+  logic test_frame, armed, primed;
 
   always_ff @(posedge clk or negedge sync_rst_n)
+    if (!sync_rst_n)                            primed <= 1'b0;
+    else if (armed && half_rise == SAMPLE_HALF) primed <= 1'b1;
+
+  always_ff @(negedge clk or negedge sync_rst_n)
     if (!sync_rst_n) begin
-      az_rise     <= 1'b1;
-      rst_rise    <= 1'b1;
-      clamp_rise  <= 1'b1;
-      sample_rise <= 1'b0;
-      tp_lo_rise  <= 1'b0;
-      valid_rise  <= 1'b0;
-      primed      <= 1'b0;
-      test_frame  <= 1'b0;
-      en_b        <= 1'b0;
-      en_c        <= 1'b0;
-      en_d        <= 1'b0;
-    end else begin
-      az_rise     <= inside_phase(half_rise, AZ_START,     AZ_STOP - 1);
-      rst_rise    <= inside_phase(half_rise, RST_START,    RST_STOP);
-      clamp_rise  <= inside_phase(half_rise, CLAMP_START,  CLAMP_STOP - 1);
-      sample_rise <= inside_phase(half_rise, SAMPLE_START, SAMPLE_STOP - 1);
-      tp_lo_rise  <= inside_phase(half_rise, TP_LO_START,  TP_LO_STOP) && test_frame;
-      valid_rise  <= inside_phase(half_rise, VALID_START,  VALID_STOP - 1) && (primed || take);
-
-      // valid waits for the end of the first whole window after reset
-      if (take) primed <= 1'b1;
-
-      if (take && test_stable)
+      armed      <= 1'b0;
+      test_frame <= 1'b0;
+      en_b       <= 1'b0;
+      en_c       <= 1'b0;
+      en_d       <= 1'b0;
+    end else if (half_fall == TAKE_HALF) begin
+      armed <= 1'b1;
+      if (test_stable)
         test_frame <= request_sync[0];
-
-      if (take && range_stable) begin
+      if (range_stable) begin
         en_b <= request_sync[2:1] != 2'd0;
         en_c <= request_sync[2];
         en_d <= request_sync[2:1] == 2'd3;
       end
     end
 
+  function automatic logic [PHASES-1:0] target(input logic [4:0] half, input logic test, input logic ready);
+    target = schedule(half);
+    target[TP_LO] = target[TP_LO] & test;
+    target[VALID] = target[VALID] & ready;
+  endfunction
+
   // --------------------------------------------------------------------------
-  // Falling-edge registers
+  // Phase registers
   // --------------------------------------------------------------------------
 
-  // Each *_fall copy trails its rising register by half a cycle and stretches
-  // the phase to an odd stop. clamp_z has both ends on falling edges.
-  logic az_fall, clamp_fall, sample_fall, valid_fall, clamp_z_fall;
+  // Each phase is the XOR of a rising-edge and a falling-edge register. Each
+  // register stores the wanted level XOR the other's present value, so the
+  // output changes on either edge, and only one input of the XOR moves at a
+  // time, which leaves no glitch.
+  logic [PHASES-1:0] on_rise, on_fall, phases;
+
+  always_ff @(posedge clk or negedge sync_rst_n)
+    if (!sync_rst_n) on_rise <= RESET_STATE;
+    else             on_rise <= target(half_rise, test_frame, primed) ^ on_fall;
 
   always_ff @(negedge clk or negedge sync_rst_n)
-    if (!sync_rst_n) begin
-      az_fall      <= 1'b1;
-      clamp_fall   <= 1'b1;
-      sample_fall  <= 1'b0;
-      valid_fall   <= 1'b0;
-      clamp_z_fall <= 1'b0;
-    end else begin
-      az_fall      <= az_rise;
-      clamp_fall   <= clamp_rise;
-      sample_fall  <= sample_rise;
-      valid_fall   <= valid_rise;
-      clamp_z_fall <= inside_phase(half_fall, CLAMP_Z_START, CLAMP_Z_STOP);
-    end
+    if (!sync_rst_n) on_fall <= '0;
+    else             on_fall <= target(half_fall, test_frame, primed) ^ on_rise;
+
+  assign phases = on_rise ^ on_fall;
 
   // --------------------------------------------------------------------------
   // Outputs
   // --------------------------------------------------------------------------
 
-  // Every OR joins one rising-edge and one falling-edge register, which never
-  // switch at the same time, so no output can glitch.
-  assign az      = az_rise | az_fall;
-  assign rst     = rst_rise;
-  assign tp_hi   = rst_rise;
-  assign clamp   = clamp_rise | clamp_fall;
-  assign clamp_z = clamp_z_fall;
-  assign sample  = sample_rise | sample_fall;
-  assign tp_lo   = tp_lo_rise;
-  assign valid   = valid_rise | valid_fall;
+  assign az      = phases[AZ];
+  assign rst     = phases[RST];
+  assign tp_hi   = phases[TP_HI];
+  assign tp_lo   = phases[TP_LO];
+  assign clamp   = phases[CLAMP];
+  assign clamp_z = phases[CLAMP_Z];
+  assign sample  = phases[SAMPLE];
+  assign dsw     = phases[DSW];
+  assign short   = phases[SHORT];
+  assign pre     = phases[PRE];
+  assign valid   = phases[VALID];
 
 endmodule

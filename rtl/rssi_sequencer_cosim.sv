@@ -6,21 +6,24 @@
 `timescale 1ns/1ps
 
 // d_cosim takes one input and one output vector. The first node of each
-// bracketed list in the deck is the most significant bit. az, rst, tp_hi and
-// clamp leave inverted and the deck inverts them back: d_cosim holds every
-// output at 0 until its first evaluation, so the operating point then sees
-// the reset state rather than every switch open and the gate floating.
+// bracketed list in the deck is the most significant bit. d_cosim holds every
+// output at 0 until its first evaluation, so the phases that the reset state
+// asserts leave inverted and the deck inverts them back: the operating point
+// then sees the reset state rather than every switch open and the gate
+// floating.
 module rssi_sequencer_cosim (
   input  logic [4:0]  pins,
-  output logic [10:0] phases
+  output logic [13:0] phases
 );
 
-  logic az, rst, tp_hi, clamp;
+  logic az, rst, tp_hi, clamp, sample, pre;
 
-  assign phases[10] = ~az;
-  assign phases[9]  = ~rst;
-  assign phases[8]  = ~tp_hi;
-  assign phases[6]  = ~clamp;
+  assign phases[13] = ~az;
+  assign phases[12] = ~rst;
+  assign phases[11] = ~tp_hi;
+  assign phases[9]  = ~clamp;
+  assign phases[7]  = ~sample;
+  assign phases[4]  = ~pre;
 
   rssi_sequencer sequencer (
     .clk     (pins[4]),
@@ -30,10 +33,13 @@ module rssi_sequencer_cosim (
     .az      (az),
     .rst     (rst),
     .tp_hi   (tp_hi),
-    .tp_lo   (phases[7]),
+    .tp_lo   (phases[10]),
     .clamp   (clamp),
-    .clamp_z (phases[5]),
-    .sample  (phases[4]),
+    .clamp_z (phases[8]),
+    .sample  (sample),
+    .dsw     (phases[6]),
+    .short   (phases[5]),
+    .pre     (pre),
     .en_b    (phases[3]),
     .en_c    (phases[2]),
     .en_d    (phases[1]),

@@ -34,7 +34,7 @@ def main(source, target):
     lower.set_ylim(-5, 5)
     lower.set_xlabel("time (us)")
     lower.grid(alpha=0.3)
-    upper.set_title("channel bench, typical corner, schematic, 3/4 then full scale")
+    upper.set_title("channel bench, typical corner, core extracted")
     figure.tight_layout()
     figure.savefig(target)
 

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from rssi.loopgain import loop_gain, phase_margin
+from rssi.loopgain import worst_margin, loop_gain, phase_margin
 from rssi.spicedata import BenchDataError
 
 FREQUENCY = np.logspace(3, 10, 7 * 40 + 1)
@@ -59,3 +59,13 @@ def test_positive_feedback_is_refused():
 def test_gain_that_never_crosses_is_refused():
     with pytest.raises(BenchDataError):
         phase_margin(FREQUENCY[:40], two_pole(FREQUENCY[:40]))
+
+
+def test_worst_margin_in_either_order():
+    assert worst_margin({"reset_end": 80.0, "reset_short": 50.0}) == ("reset_short", 50.0)
+    assert worst_margin({"reset_short": 50.0, "reset_end": 80.0}) == ("reset_short", 50.0)
+
+
+def test_no_margin_is_refused():
+    with pytest.raises(BenchDataError):
+        worst_margin({})

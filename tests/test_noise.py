@@ -8,7 +8,7 @@ import math
 import numpy as np
 import pytest
 
-from rssi.noise import double_sampling_rms, ktc_coulombs, ktc_volts, total_electrons
+from rssi.noise import double_sampling_rms, ktc_coulombs, ktc_volts, single_sample_rms, total_electrons
 from rssi.spicedata import BenchDataError
 
 
@@ -22,6 +22,20 @@ def test_slow_drift_is_cancelled():
     frequency = np.linspace(1.0, 1e3, 2001)
     density = np.full_like(frequency, 1e-6)
     assert double_sampling_rms(frequency, density) < 1e-6 * math.sqrt(1e3) * 0.05
+
+
+def test_flicker_noise_above_the_lower_bound():
+    frequency = np.logspace(0, 6, 6001)
+    density = np.sqrt(1e-12 / frequency)
+    expected = math.sqrt(1e-12 * math.log(1e6 / 159.0))
+    assert single_sample_rms(frequency, density, 159.0) == pytest.approx(expected, rel=0.01)
+    assert single_sample_rms(frequency, density) > 1.2 * expected
+
+
+def test_lower_bound_below_the_spectrum_is_refused():
+    frequency = np.logspace(3, 6, 301)
+    with pytest.raises(BenchDataError):
+        single_sample_rms(frequency, np.full_like(frequency, 1e-9), 159.0)
 
 
 def test_ktc_of_one_picofarad():
@@ -47,7 +61,7 @@ def test_bad_inputs_are_refused():
 
 
 def write_run(folder, density_z, density_out, out_gate=0.70010):
-    frequency = np.logspace(3, 9, 241)
+    frequency = np.logspace(0, 9, 361)
     for name, density in (("z_noise.txt", density_z), ("output_noise.txt", density_out)):
         rows = "\n".join(f" {f:.10e} {density:.10e}" for f in frequency)
         (folder / name).write_text(" frequency onoise_spectrum\n" + rows + "\n")
@@ -67,8 +81,9 @@ def test_terms_of_a_known_run(tmp_path):
     assert terms["x_clamp"] == pytest.approx(201, rel=0.01)
     # Everything at out is ahead of z, so the follower adds nothing.
     assert terms["output_follower"] == pytest.approx(0, abs=1e-9)
-    # 0.1 mV per fC on the gate of 2.5 pF: sqrt(kT 2.5 pF) is 636 e- of charge.
-    assert terms["auto_zero"] == pytest.approx(0.1 * 636, rel=0.01)
+    # 0.1 mV per fC on the gate, whose 4 pF of Cc over a ratio of 0.8 is 5 pF:
+    # sqrt(kT 5 pF) is 899 e- of charge.
+    assert terms["auto_zero"] == pytest.approx(0.1 * 899, rel=0.01)
 
 
 def test_follower_noise_is_what_z_does_not_explain(tmp_path):
