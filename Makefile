@@ -1,16 +1,19 @@
 # ----------------------------------------------------------------------------
 # Makefile
-# Build, channel run and tests of the RSSI channel
+# Build, channel run, records and tests of the RSSI channel
 # ----------------------------------------------------------------------------
 
 CONFIG  := signoff/rssi.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL := build/signoff/rssi.sim.channel/spec/channel/typical
 PYTHON  ?= python3
 
 .PHONY: all channel unit test signoff clean
-all: rtl
+all: rtl layout
 
 include rtl/Makefile.inc
+include layout/Makefile.inc
+include records/Makefile.inc
 
 # whole channel at the typical corner, and a plot of its frames
 channel: rtl
@@ -20,8 +23,9 @@ channel: rtl
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	signoff run $(CONFIG)
+# every configuration in signoff/, whole; a failed one stops none of the others
+signoff: rtl layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit signoff
 
