@@ -4,10 +4,12 @@ test_mode: charge-injection test step against a dark frame
 * Test-mode step against a dark frame, one range
 * ----------------------------------------------------------------------------
 
-* No light. Frame 0 is a dark frame and frame 1 a test frame, in which the
-* test plate falls from vref to vss and puts Ct*vref on det. The step at o
-* is the change over the test frame's window less the dark frame's, against
-* vref*Ct/Cf, where Ct is one MIM unit and Cf two units for each range step.
+* No light. Frame 0 starts the channel and is not read, as valid stays low
+* for the first frame after a reset. Frame 1 is a dark frame and frame 2 a
+* test frame, in which the test plate falls from vref to vss and puts
+* Ct*vref on det. The step at o is the change over the test frame's window
+* less the dark frame's, against vref*Ct/Cf, where Ct is one MIM unit and Cf
+* two units for each range step.
 * The same step is read at out, where valid would end, against the stated
 * output-path gain. The phases are the sequencer's, driven as logic pulses
 * through the channel's own buffers and level shifters, because the logic in
@@ -21,11 +23,11 @@ test_mode: charge-injection test step against a dark frame
 .include phase_drive.inc
 .include ../cells/rssi_channel.spice
 
-* range lines, and the test plate in frame 1
+* range lines, and the test plate in frame 2
 Venb   en_b_s  0 {vddd * (range_index >= 1)}
 Venc   en_c_s  0 {vddd * (range_index >= 2)}
 Vend   en_d_s  0 {vddd * (range_index >= 3)}
-Vtlo   tp_lo_s 0 PULSE(0 {vddd} 5.750u 2n 2n 1248n 8u)
+Vtlo   tp_lo_s 0 PULSE(0 {vddd} 9.750u 2n 2n 1248n 12u)
 Renb   en_b_s  en_b_l  50
 Renc   en_c_s  en_c_l  50
 Rend   en_d_s  en_d_l  50
@@ -44,14 +46,14 @@ Xdut   vdda vddd 0 det vref ibias out
 .nodeset v(xdut.xsh.h)=0.6 v(xdut.xsh.hs)=0.6 v(xdut.z)=0
 
 .control
-tran 2n 8.6u
+tran 2n 12.6u
 let half = v(vdda)[0] / 2
 
 * change of o over the dark and the test window
-meas tran t_open_dark WHEN v(xdut.clamp_z)=$&half FALL=1
-meas tran t_close_dark WHEN v(xdut.sample)=$&half FALL=1
-meas tran t_open_test WHEN v(xdut.clamp_z)=$&half FALL=2
-meas tran t_close_test WHEN v(xdut.sample)=$&half FALL=2
+meas tran t_open_dark WHEN v(xdut.clamp_z)=$&half FALL=2
+meas tran t_close_dark WHEN v(xdut.sample)=$&half FALL=2
+meas tran t_open_test WHEN v(xdut.clamp_z)=$&half FALL=3
+meas tran t_close_test WHEN v(xdut.sample)=$&half FALL=3
 meas tran o_open_dark FIND v(xdut.o) AT=$&t_open_dark
 meas tran o_close_dark FIND v(xdut.o) AT=$&t_close_dark
 meas tran o_open_test FIND v(xdut.o) AT=$&t_open_test
@@ -64,8 +66,8 @@ let step_error_pct = 100 * (step / ideal - 1)
 print step_error_pct
 
 * the same step at out, each held value 2 ns before valid would fall
-meas tran out_dark FIND v(out) AT=4.498u
-meas tran out_test FIND v(out) AT=8.498u
+meas tran out_dark FIND v(out) AT=8.498u
+meas tran out_test FIND v(out) AT=12.498u
 let step_out_error_pct = 100 * ((out_test - out_dark) / (v(path_gain)[0] * ideal) - 1)
 print step_out_error_pct
 .endc

@@ -23,19 +23,30 @@ RECORD_ARGS_dr7-third     := $(RECORD_THIRD) level_shift --corner sf_cold,slow
 RECORD_ARGS_dr7-power-up  := $(RECORD_CONFIG) power_up --corner sf_cold,slow --at vddd=0 --at ramp_time=1e-5,1e-3
 RECORD_ARGS_dr8           := $(RECORD_CONFIG) overrange --corner typical,slow
 
-RECORD_RUNS := record-dr3 record-dr7-shift record-dr7-third record-dr7-power-up record-dr8
+# Crossed corners: each block's shortest bench. amp_gain, stability and
+# integrate hold the core and its bias, level_shift the shifters, test_mode
+# the sample-and-hold and the output buffer, channel the whole with logic.
+CROSSED        := ss_hot,ss_cold_high,ff_hot_low,ss_passives_fast,ff_passives_slow,fs_cold_low,sf_hot_low
+CROSSED_BENCHES := amp_gain stability integrate level_shift test_mode channel
+# Mismatch samples stay at the locked typical corner: --samples 0.
+$(foreach bench,$(CROSSED_BENCHES),$(eval RECORD_ARGS_crossed-$(bench) := $(RECORD_CONFIG) $(bench) --corner $(CROSSED) --samples 0))
 
-.PHONY: records record-dr7 $(RECORD_RUNS)
+RECORD_RUNS := record-dr3 record-dr7-shift record-dr7-third record-dr7-power-up record-dr8 \
+               $(addprefix record-crossed-,$(CROSSED_BENCHES))
+
+.PHONY: records record-dr7 record-crossed $(RECORD_RUNS)
 
 # One record after another, two simulations at a time. A failed record stops
 # none of the others, and its output is kept like any other.
-records: rtl
+records: rtl layout
 	$(MAKE) -f $(firstword $(MAKEFILE_LIST)) --no-print-directory -k -j1 $(RECORD_RUNS)
 
 record-dr7: record-dr7-shift record-dr7-third record-dr7-power-up
 
+record-crossed: $(addprefix record-crossed-,$(CROSSED_BENCHES))
+
 # Figures go to build/records/NAME.txt, runs to build/records/NAME/
-$(RECORD_RUNS): record-%: rtl
+$(RECORD_RUNS): record-%: rtl layout
 	@mkdir -p $(RECORDS)
 	$(RECORD_SIM) $(RECORD_ARGS_$*) --out $(RECORDS)/$* > $(RECORDS)/$*.txt 2>&1; \
 	  status=$$?; cat $(RECORDS)/$*.txt; exit $$status
