@@ -11,18 +11,24 @@ RSSI integrator channel
 
 The channel integrates a photodiode's current on a switched feedback
 capacitor and hands the change over a 2 us window to an ADC as a held
-voltage. The amplifier is auto-zeroed in every frame and coupled to the
-detector node through a 2 pF capacitor, so that its offset and drift are
-stored on that capacitor and the photodiode bias stays at ``vref``. A clamped
-level-shift capacitor and a second clamped coupling after the hold remove the
-reset level, the pedestals and the amplifier's low-frequency noise by
-correlated double sampling. Two PMOS source followers, each starting from a
-clamped node, deliver the full swing to ``out``.
+voltage. The amplifier is auto-zeroed in every frame and coupled through a
+4 pF capacitor, so that its offset and drift are stored on that capacitor and
+the photodiode bias stays at ``vref``. The feedback plates and the coupling
+capacitor sit on an internal node ``fb``, which a switch joins to the
+detector node only for the window. During reset ``fb`` is shorted to the
+output and recharged towards ``vref`` while the photodiode is held by the
+reference switch alone, so the charge of a window never passes through the
+photodiode or the reference. A clamped level-shift capacitor and a second
+clamped coupling after the hold remove the reset level, the pedestals and the
+amplifier's low-frequency noise by correlated double sampling. Two PMOS
+source followers, each starting from a clamped node, deliver the full swing
+to ``out``.
 
 The circuits are hand-written SPICE on the PDK's thick-oxide devices
 (``sg13_hv_nmos``, ``sg13_hv_pmos``), MIM capacitors (``cap_cmim``, 0.5 pF
-units) and ``rppd`` poly resistors. Every figure below is from the schematic,
-since no block is drawn yet.
+units) and ``rppd`` and ``rhigh`` poly resistors. The integrator core is drawn
+(section 6), and every bench that runs it simulates its extracted netlist.
+The other blocks are simulated as schematics with estimated wire loads.
 
 2 Pins
 ------
@@ -38,13 +44,18 @@ Pin            Kind      Range             Use
 ``det``        analog    ``vref``          photodiode cathode
 ``vref``       analog    1.0 V             detector bias and test-step level
 ``ibias``      analog    5 uA              bias current, sunk from a source at vdda
-``out``        analog    0.6 to 2.3 V      held output into 2 pF
+``out``        analog    0.58 to 2.48 V        held output into 2 pF
 ``clk``        logic     4 MHz             frame clock, both edges used
 ``rst_n``      logic     active low        asynchronous reset of the sequencer
 ``range[1:0]`` logic     0 to 3            1, 2, 4 or 8 pF from the next frame
 ``test_en``    logic     active high       test frames from the next frame
 ``valid``      logic     active high       ``out`` is held and settled
 =============  ========  ================  ==========================================
+
+``vref`` carries the photocurrent while ``det`` is held, up to 6 uA, and the
+recharge of ``fb`` in every frame: about 15 uA at its start, decaying over
+about 0.3 us, about 4 pC a frame on range 3. Behind the 100 Ohm source of the
+test bench this moves the ``vref`` pin by up to 1.0 (slow) to 1.9 mV (fast), in the ``integrate`` bench mV.
 
 3 Operation
 -----------
@@ -53,78 +64,137 @@ A frame is 4 us, 16 clock cycles, and the phases change on both clock edges.
 The phases are given in the following table, in microseconds from the start
 of the frame. An interval that wraps continues into the next frame.
 
-==========  ==================  ============================================
+==========  ==================  ==============================================
 Phase       Asserted            Effect
-==========  ==================  ============================================
-az          3.250 to 0.875      auto-zero switch closed
-rst         3.250 to 1.000      ``det`` tied to ``vref``
-tp_hi       3.250 to 1.000      test plate at ``vref``
-clamp       3.500 to 1.125      ``x`` clamped, its release opens the window
-clamp_z     0.625 to 1.125      ``z`` clamped
-sample      0.750 to 3.125      hold tracks, its opening closes the window
+==========  ==================  ==============================================
+az          3.500 to 0.875      auto-zero switch closed
+rst         3.375 to 1.000      ``det`` tied to ``vref``
+tp_hi       3.500 to 1.000      test plate at ``vref``
+dsw         0.750 to 3.375      ``det`` joined to ``fb``
+short       3.500 to 3.625      ``fb`` shorted to ``o``
+pre         3.625 to 0.625      ``fb`` recharged towards ``vref``
+clamp       3.750 to 1.000      ``x`` clamped
+clamp_z     0.625 to 1.250      ``z`` clamped, its release opens the window
+sample      0.750 to 3.250      hold tracks, its opening closes the window
 tp_lo       1.750 to 3.000      test plate at ``vss``, test frames only
-valid       3.250 to 0.625      the ADC may sample ``out``
-==========  ==================  ============================================
+valid       3.375 to 0.500      the ADC may sample ``out``
+==========  ==================  ==============================================
 
-Range and test requests pass two flip-flops and a third stage, and are taken
-at 3.25 us only when the last two synchronised samples agree. Otherwise the
-previous range or mode is kept for one more frame. After reset ``valid`` stays
-low until the first complete window has been sampled.
+The reference and ``dsw`` switches switch through gate resistors, and
+``dsw`` lags the reference switch by about 40 ns, so that at the end of the
+window the reference switch holds ``det`` before ``dsw`` lets go. Range and
+test requests pass two flip-flops and a third stage, and are taken at
+3.625 us only when the last two synchronised samples agree. Otherwise the
+previous range or mode is kept for one more frame. After reset ``valid``
+stays low until a window has been sampled on the range and mode that the pins
+asked for, which is the second frame. ``valid`` ends 125 ns before the ``z``
+clamp closes, so ``out`` holds for an ADC that samples on the falling edge.
+
+The reset is asserted asynchronously and is meant for power-up and test.
+Asserted inside a window, it closes the auto-zero switch while ``dsw`` is
+still on, and ``det`` moves by several hundred millivolts for about 70 ns.
 
 In the 1 pF range a full-scale current of 0.75 uA moves ``o`` by 1.5 V over
 the window, and the ranges scale by 2. The change at ``out`` is the change of
-``o`` times the output-path gain, stated as 0.97 (the ``channel`` bench
-measures 0.964 to 0.966 over the corners). In a test frame ``o`` steps by
-``vref`` times 0.5 pF over the range's feedback capacitance: 0.5, 0.25,
-0.125 and 0.0625 V.
+``o`` times the output-path gain, stated as 0.985. The hold follows ``x`` with
+a lag of about 20 ns, which is longer while ``z`` is clamped, so for a
+constant current the held change is that of a window about 0.5 % longer than
+2 us, and the output-path gain is about 0.988 for a ramp and 0.979 for a test
+step (``channel`` prints 0.987 to 0.988 for the ramp over the three corners, and ``test_mode`` gives 0.976 to 0.980 for the step). In a test frame ``o`` steps by ``vref`` times 0.5 pF over
+the range's feedback capacitance: 0.5, 0.25, 0.125 and 0.0625 V.
 
 4 Characteristics
 -----------------
 
 The following table gives the figures of ``signoff run signoff/rssi.toml``
-on the schematic, over the typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V,
--40 C, MIM +10 %) and fast (ff, 3.6 V, 95 C, MIM -10 %) corners.
+with the integrator core extracted, over the typical (tt, 3.3 V, 27 C), slow
+(ss, 3.0 V, -40 C, MIM +10 %) and fast (ff, 3.6 V, 95 C, MIM -10 %) corners.
+The phase margins come from a bench that repeats the core's network around a
+probe as schematic, with the loads that extraction gives.
 
-===============================================  ============  ================  ==========
-Parameter                                        Limit         Over the corners  Unit
-===============================================  ============  ================  ==========
-Open-loop gain at mid-swing                      >= 60         72.5 to 73.2      dB
-Detector-node change, 1 pF range                 <= 2          0.78 to 1.50      mV
-Detector-node change, every range                <= 2          0.78 to 1.54      mV
-Phase margin in reset                            >= 45         79.6 to 94.4      deg
-Phase margin in integration                      >= 45         68.3 to 78.8      deg
-Charge gain error at ``o``                       +-3           -0.17 to -0.04    %
-Charge gain error at ``out`` through 0.97        +-3           -0.77 to -0.47    %
-Settling of ``out`` at ``valid``                 <= 1          0.11 to 0.17      mV
-Integral nonlinearity, every range               <= 1          0.026 to 0.066    % FS
-Test step against a dark frame                   +-2           -0.04 to 0.40     %
-Test step at ``out`` through 0.97                +-2           0.39 to 0.99      %
-Gain ratio 2:1, 4:1, 8:1, mean +-3 sigma         +-1           -0.09 to 0.16     %
-Noise, 1 pF range, 27 C (estimate)               <= 1200       625               e- rms
-Noise, 1 pF range, 95 C (estimate)               <= 1200       929               e- rms
-Supply power at 3.3 V, 27 C                      <= 1.0        0.697             mW
-===============================================  ============  ================  ==========
+Figures are from ``signoff run signoff/rssi.toml`` in ``.ci/run`` on a
+fresh clone (2026-12-20), with the integrator core extracted and the other
+blocks as schematics. Where a row runs every range, the least and greatest
+value over the ranges is given. The gain ratios, noise and power are
+specified at the typical corner only.
+
+==============================================  ============  ===============  ===============  ===============  ====
+Characteristic                                  Limit         typical          slow             fast             Unit
+==============================================  ============  ===============  ===============  ===============  ====
+open-loop DC gain at mid-swing                  >= 60         72.97            73.21            72.49            dB
+``det`` change over 1.5 V of ``o``, 1 pF        <= 2          1.00             0.99             1.03             mV
+``det`` change at full scale, every range       <= 2          1.00 to 1.06     0.99 to 1.01     1.03 to 1.14     mV
+``det`` from ``vref``, dark, ranges 0 and 3     <= 2          0.07             0.06 to 0.07     0.11             mV
+``det`` from ``vref``, full scale, range 0      <= 2          2.09             1.99             2.31             mV
+``det`` from ``vref``, full scale, range 3      <= 2          5.94             5.95             6.16             mV
+phase margin in reset, every range              >= 45         49.5 to 54.3     48.2 to 53.3     50.8 to 55.2     deg
+phase margin in integration, every range        >= 45         70.7 to 79.6     69.7 to 78.7     71.6 to 80.6     deg
+charge gain at ``o``, 1 pF range                -3 to 3       -0.72            -0.62            -0.86            %
+charge gain at ``out`` through 0.985            -3 to 3       -0.45            -0.32            -0.68            %
+20 nA at ``out`` against a dark frame           -3 to 3       -0.13            +0.08            -0.56            %
+settling of ``out`` into 2 pF at ``valid``      <= 1          0.29             0.24             0.35             mV
+change of ``out`` 20 ns after ``valid`` falls   <= 1          0.000            0.000            0.001            mV
+INL from eight currents, every range            <= 1          0.062 to 0.066   0.100 to 0.113   0.076 to 0.081   %
+test step at ``o``, every range                 -2 to 2       0.91 to 1.21     0.70 to 0.98     1.13 to 1.50     %
+test step at ``out`` through 0.985              -2 to 2       0.32 to 0.54     0.21 to 0.42     0.38 to 0.53     %
+PMOS source margin at the top of ``o``          >= 0          125              105              141              mV
+gain ratio 2:1, 3 sigma of 30 samples           -1 to 1       0.24                                               %
+gain ratio 4:1, 3 sigma of 30 samples           -1 to 1       0.34                                               %
+gain ratio 8:1, 3 sigma of 30 samples           -1 to 1       0.34                                               %
+input-referred noise, 27 and 95 C, estimate     <= 1200       663 and 737                                        e-
+power at 3.3 V, 27 C                            <= 1.0        0.738                                              mW
+==============================================  ============  ===============  ===============  ===============  ====
 
 The noise estimate at 27 C is made of the following terms, from the
-``noise`` bench: double-sampled noise ahead of ``z`` 375 e-, the output
-follower 400 e-, the ``x`` clamp 202 e-, the ``z`` clamp 204 e-, the auto-zero
-residue 83 e-, the reference 30 e- and the test plate 10 e-. At 95 C the
-auto-zero residue grows to 621 e- and sets the total.
+``noise`` bench: the double-sampled amplifier and coupling noise 406 e-, the output follower 435 e-, the ``x`` and ``z`` clamps 203 and 205 e-, the auto-zero residue 45 e-, the reference 31 e- and the test plate 9 e-, 663 e- in all (737 e- at 95 C). The output follower's term is integrated from
+160 Hz, because a reading is referred to a dark level taken at most 1 ms
+earlier. The ``x`` clamp's kT/C is sampled out by the later ``z`` clamp, but
+it is kept in the estimate as an upper bound.
 
 5 Frame
 -------
 
-The figure shows three frames of the ``channel`` bench at the typical corner
-(schematic), two at 3/4 of full scale and one at full scale on the 1 pF
-range. It is written by ``scripts/plot_frame.py`` from ``make channel``.
+The figure shows five frames of the ``channel`` bench at the typical corner
+with the core extracted: two at 3/4 of full scale, one at full scale, a dark
+frame and one at 20 nA on the 1 pF range. It is written by
+``scripts/plot_frame.py`` from ``make channel``.
 
 .. image:: channel_frame.png
 
-6 Limitations
+6 Layout
+--------
+
+The integrator core is drawn by ``layout/integrator_core.py`` from the kit's
+PCells: the 16 bank units in a 4 x 4 common centroid inside a ring of dummy
+units, Cc and Ct beside them, and one row of devices below the buses. It is
+218.8 by 198.3 um, 43,388 um², and ``signoff run signoff/integrator_core.toml`` passes DRC, LVS and
+the extracted open-loop gain (row ``core_gain``, 72.5 to 73.2 dB over the three corners).
+
+.. image:: integrator_core_layout.png
+
+7 Limitations
 -------------
 
-No block is drawn, so the rows that the specification asks of an extracted
-core are met on the schematic only. The real-number model, the sequencer's
-own bench, reset test and flow are not built yet. A slip that ties the PMOS
-cascode gate of the amplifier to ``vbp`` leaves the gain at 66 dB and is not
-caught by the gain row.
+The photodiode bias holds within the specified 2 mV in the dark (0.06 to
+0.11 mV from ``vref`` in the window) and, at full scale on range 0, only at
+the slow corner (1.99 mV; 2.09 mV typical and 2.31 mV fast). At full scale
+``det`` sits 2.6 to 2.9 mV below ``vref`` on range 1, 3.7 to 4.0 mV on
+range 2 and 5.9 to 6.2 mV on range 3 over the three corners (``integrate``,
+core extracted), and up to 8.0 mV on range 3 at ss and 95 C (design notes,
+section 7.4). About 1.5 mV of the range 3 figure is the photocurrent through
+the reference source and the two switches, and the rest is the amplifier's
+output current over its transconductance, which would need about three
+times the amplifier current to halve (design notes, section 6.1).
+
+Above about four times full scale on range 3, ``o`` reaches its rail before
+the window closes, the held change folds back (8 times full scale reads
+96 mV below 4 times, typical) and ``det`` falls to about -0.5 V, with no
+flag; at the next reset ``o`` peaks about 0.33 V above ``vdda``. The next
+frame reads within 0.6 mV of normal (design notes, section 7.3).
+
+The reset is asynchronous and meant for power-up and test (section 3).
+
+The real-number model, the sequencer's own bench, reset test and flow are
+not built yet. A slip that ties the PMOS cascode gate of the amplifier to
+``vbp`` leaves the gain at 66 dB and is caught by the headroom row, not by
+the gain row.

@@ -6,9 +6,12 @@
 Design notes
 ============
 
-Each note gives a failure met while the first transistor-level cut was
-built, its cause and its fix. Figures are from schematic runs of the named
-bench at the typical corner unless another corner is named.
+Each note gives a failure met while the channel was built and repaired, its
+cause and its fix. Sections 1 to 5 are from the first transistor-level cut
+and its schematic runs, section 6 from the repair of that cut, section 7 from
+the recorded runs and section 8 from the drawing of the core. Figures are from
+runs of the named bench at the typical corner unless another corner is named,
+and each note says whether the core was schematic or extracted.
 
 1 Amplifier
 -----------
@@ -86,7 +89,8 @@ bench at the typical corner unless another corner is named.
    against the limit of 1200 e-. The ``x`` clamp resistor was cut from 23.9
    to 4.7 kOhm (25 ns with its switch), and the term fell to 83 e- at 27 C and
    621 e- at 95 C, the estimate to 625 and 929 e-. What remains is the hold's
-   lag at the ``z`` clamp release.
+   lag at the ``z`` clamp release. Note 6.8 gives the cause of its growth at
+   95 C and the repair.
 
 4 Logic and drivers
 -------------------
@@ -139,12 +143,315 @@ bench at the typical corner unless another corner is named.
    reference switch (about 1.4 kOhm) holds it. ``det`` dips to about 0.82 V
    and is back within 2 mV of its held level 36 to 42 ns later
    (``channel``, every corner). This lies outside the window and no row
-   judges it, but it is a disturbance of the photodiode bias. A slower
-   auto-zero edge or a wider reference switch would reduce it, and neither
-   has been tried yet.
+   judged it, but it is a disturbance of the photodiode bias. Note 6.2 gives
+   the repair.
 
 5.4 Run times
    One ``channel`` run (3.5 frames) took 46 s of CPU and one ``gain_ratio``
    sample (four frames) 33 s, on one thread at the typical corner. The
    gain-ratio sample is over the 20 s of the plan, so its 30 samples are the
    longest part of a sign-off run.
+
+6 Repair of the first cut
+-------------------------
+
+The review of the first cut found the photodiode bias held only inside the
+swing that the locked row measures. The repair changed the core, the reset
+sequence and the sequencer. Its prototype runs used scratch copies of the
+schematic and are named as such; the figures of the finished design are from
+``signoff run signoff/rssi.toml`` with the core extracted.
+
+6.1 Detector bias in the window
+   On range 3 at full scale (6 uA) ``det`` sat 8.4 mV below ``vref`` through
+   the window, and 1.4 mV above it in the dark (``integrate``, schematic). The
+   offset has three parts. During reset the reference switch (about 1 kOhm)
+   carried the photocurrent, and Cc stored that drop. The auto-zero dummies
+   turned on up to 1.7 ns before the switch opened, so the switch's charge
+   stayed on the gate (the dark offset). And in the window the amplifier
+   must deliver the ramp current, so its gate moves by the output current
+   over gm, and ``det`` by that times (Cc + Cg)/Cc.
+
+   Three attempts were recorded on range 3 at full scale:
+
+   ============================================  ==========================================
+   Attempt                                       det less vref in the window (typical)
+   ============================================  ==========================================
+   1. reference switch 2 to 40 um, dummies from  -4.1 mV at the start, -5.2 mV at the end,
+      a local inverter (prototype, schematic)    dark -0.03 mV
+   2. Cc from 2 to 4 pF (prototype, schematic)   -3.8 mV at the start
+   3. amplifier at 200 uA instead of 150 uA      5.14 mV largest, against 5.51 mV at 150 uA
+      (prototype, schematic)
+   ============================================  ==========================================
+
+   The finished design keeps 150 uA, Cc = 4 pF, a 20 um reference switch and
+   the local dummy drive. Its figures are in the README. The dark offset is
+   0.1 mV and range 0 at full scale stays within 2 mV at every corner, but
+   range 3 at full scale is out of reach. Of its offset, 0.5 to 0.7 mV is the
+   photocurrent through the bench's 100 Ohm reference source, stored during
+   reset, 0.6 mV the reference switch, 0.6 mV the ``dsw`` switch, and 2.9
+   to 3.9 mV the amplifier's gate error (6.8 uA over 2.6 mS, times 1.1). Even
+   with no switch drop the amplifier's part alone needs twice the gm. The
+   input device already runs near weak inversion, where gm cannot exceed
+   I/(n UT), about 4 mS at 150 uA, so twice the gm needs at least 1.5 times
+   the current with a wider device and larger Cc, and three times the gm
+   (which the source drop also asks for) about 300 uA. That is 0.5 mW more
+   than the 0.74 mW the channel draws, against the 1.0 mW limit. The row
+   stays pending with its best figure.
+
+6.2 Kick of det at the reset edges
+   When the auto-zero switch closed, ``o`` fell by up to 1.7 V in 10 ns and
+   pulled ``det`` through Cf against the reference switch, by -150 to -450 mV
+   for about 40 ns (``channel``, schematic). Every feedback plate and Cc now
+   sit on an internal node ``fb``, which ``dsw`` joins to ``det`` only during
+   integration. At the end of the window the reference switch closes and
+   ``dsw`` opens, ``fb`` is shorted to ``o`` while the auto-zero switch closes,
+   and ``fb`` is then recharged towards ``vref`` through a 25 kOhm switch, so
+   the charge of the window never passes through ``det``.
+
+   Three attempts were recorded at the hand-over of ``det`` from the loop to
+   the reference switch, the worst edge (``integrate``, prototype, schematic):
+
+   ===========================================  ==========================================
+   Attempt                                      largest det less vref at the reset edges
+   ===========================================  ==========================================
+   1. both switches with level-shifter edges    +12 to +16 mV, from the reference switch's
+                                                gate charge and ``dsw``'s channel charge
+   2. RC gate edges and a half-size dummy on    -3.9 mV at the fast corner, dark, because
+      the reference switch                      the dummy's charge came before the switch
+                                                conducted
+   3. no dummy, ``dsw`` delayed about 40 ns     under 1 mV at every edge in the dark,
+      behind the reference switch, slow gates   1.5 to 1.8 mV with full-scale light on
+      on the short and the test plate           range 0
+   ===========================================  ==========================================
+
+   The row ``detector_reset_kick`` judges range 3 at full scale from the
+   sample opening, so its largest value is the window's own offset of note
+   6.1 at that instant, not a reset edge. It stays pending for the same
+   reason as ``detector_bias``.
+
+6.3 First frame after reset
+   The first frame read 6 % high at 3/4 of full scale (``channel``,
+   schematic). ``h`` started from its power-up level below SF1's clamped
+   level, and SF1's 10 uA source pulled it up slowly, so ``h`` was still
+   rising when the ``z`` clamp opened. The sequencer's reset state now
+   asserts ``sample``, so ``h`` sits at SF1's level when the first frame
+   starts. The review of the changed sequence also found that the first
+   window after reset always ran on range 0 with no test plate, whatever the
+   pins asked, so ``valid`` now waits for the first window after a range and
+   mode have been taken.
+
+6.4 valid and the z clamp
+   ``valid`` fell on the edge that closed the ``z`` clamp, so ``out`` moved
+   about 1 ns after ``valid`` fell. ``valid`` now ends at 0.5 us, 125 ns
+   before the ``z`` clamp closes, and ``out_hold`` reads 0 mV over the 20 ns
+   after the fall.
+
+6.5 Hold lag
+   ``h`` follows ``x`` with SF1's and the sample gate's time constant, about
+   40 ns, so the held value was ``o`` 40 ns before the sample opened and the
+   window was 2 % short. The ``z`` clamp now opens a half cycle after the
+   ``x`` clamp, so ``h`` already follows with its lag at both ends of the
+   window. The lag is longer while ``z`` is clamped (Ch + C2 on ``h``) than
+   after, which stretched the window for a ramp by about 1 %. SF1 now runs at
+   20 uA, and the stretch is about 0.5 %: the output-path gain is 0.988 for
+   a constant current and 0.979 for a test step (``channel`` and
+   ``test_mode``, typical, schematic). The datasheet states 0.985 for both.
+
+6.6 Bottom of the range
+   No row read the channel below 1/8 of full scale. The row ``function_low``
+   reads 20 nA on range 0 against a dark frame. The ``channel`` bench was run
+   once with the simulator's default absolute current tolerance (1 pA)
+   instead of the project's 100 pA, at the typical corner with the core's
+   schematic (``signoff sim`` of two scratch copies of ``rssi.toml`` that
+   differ only in that option). The 20 nA reading moved by 0.4 uV, and
+   ``function_low_error_pct`` from 0.4473 to 0.4471 %.
+
+6.7 Cascode slip
+   With the PMOS cascode gate on ``vbp`` the gain stays near 66 dB, above the
+   60 dB limit (note 1.3). The row ``amp_headroom`` compares the PMOS
+   source's VSD at the top of ``o`` with the saturation voltage that the
+   model gives a replica at the same gate voltage. The design holds it with
+   100 to 140 mV to spare, and the slip leaves the source at about 0.13 V
+   against about 0.3 V. The benches simulate the core extracted, so the
+   planted slip is made in the schematic and in the layout script alike. The
+   layout script now draws a labelled stub for a port that no device uses,
+   because otherwise the slip left ``vcp`` without a pin and extraction
+   failed.
+
+6.8 Auto-zero residue in the noise
+   The auto-zero term grew from 83 e- at 27 C to 621 e- at 95 C. A charge on
+   the gate after the auto-zero release moved ``o`` open loop until the
+   reference release, and the ``x`` clamp, released 125 ns after it, passed
+   the rest of that settling into ``h``. At 95 C the loop is slower and the
+   open-loop drift larger, so more of it was left when the ``z`` clamp
+   opened. With the ``x`` clamp released together with the reference switch
+   and the ``z`` clamp 250 ns later, the term is 16 e- at 27 C and 20 e- at
+   95 C (``noise``, typical, schematic). In a first try with the ``z`` clamp
+   only 125 ns after the reference release the term was 378 e-, because ``h``
+   was still settling.
+
+   The output follower's noise is sampled once by the ADC, so its flicker
+   noise has no lower bound of its own. A reading is referred to a dark level
+   taken at most 1 ms earlier, which removes what is slower than about
+   160 Hz, and the term is integrated from there. From 1 kHz it was 400 e-
+   at 27 C and from 1 Hz 497 e-. With the ``x`` clamp released before the
+   ``z`` clamp its kT/C is sampled out by the ``z`` clamp, but no run has
+   shown that residue, so the term stays in the estimate.
+
+6.9 Edges that reach det
+   The sample gate's level-shifter edge kicked ``s1``, and through SF1, ``x``,
+   Cls and Cf reached ``det`` by about 1 mV for 2 ns at the end of the window.
+   The sample gates now switch through rhigh resistors in about 10 ns. The
+   test plate floats through the window and drifted by 6 mV at 95 C, which
+   its switch put back onto ``det`` at the next reset. Its gate is slowed the
+   same way and the ``vss`` switch is 1 um long. Before the ``x`` clamp
+   opened, Cls loaded ``o`` and the amplifier's extra output current pulled
+   ``det`` 1.2 mV low until the clamp released. The ``x`` clamp now opens with
+   the reference switch.
+
+6.10 Phase margin of the new reset states
+   The review of the changed sequence found the reset loop measured only in
+   the state before the auto-zero release. While ``fb`` is shorted to ``o``
+   and ``x`` floats, Cls no longer loads ``o`` and the loop's unity gain rises
+   to about 320 MHz. The ``stability`` bench now runs four reset states and
+   reports the smallest margin: 49.7 to 51 deg on range 0 (schematic), above
+   the 45 deg limit but below the 60 deg the plan aimed at.
+
+6.11 Reset inside the window
+   The sequencer's reset is asserted asynchronously. Asserted inside the
+   window, it closes the auto-zero switch while ``dsw`` is still on, and
+   ``det`` fell 639 mV for 70 ns in a review run (typical, range 3, full
+   scale). The reset is meant for power-up and test, and the datasheet says
+   so. No repair was made.
+
+6.12 Benches that read the first frame
+   The ``test_mode`` and ``linearity`` benches took their dark reading from
+   frame 0, the first frame after the bench starts, which the sequencer
+   never marks valid. At the slow corner its held ``out`` sat about 0.8 mV
+   off the settled dark level, so ``test_step_out`` read -1.26 % on range 3,
+   whose step is only 62.5 mV, and range 0 read 0.23 % low (the CI run of
+   2026-12-20 against a scratch copy of the bench with one frame more, slow,
+   ranges 0 and 3: -0.02 and -1.26 % before, +0.21 and +0.42 % after). ``linearity``'s INL at the slow corner fell from
+   0.126 to 0.113 % on range 0 and from 0.111 to 0.100 % on range 3 with the
+   same change. Both benches now start with a frame that is not read, as the
+   ADC would see them.
+
+7 Recorded runs
+---------------
+
+The recorded runs are make targets of ``records/Makefile.inc``, off the
+sign-off corners and too long for CI. ``records/records.toml`` includes the
+sign-off configuration and adds their corners and benches, so every run
+simulates the core extracted and the other blocks as schematics. Each run
+writes its figures to ``build/records/NAME.txt``. The figures below are from
+the runs of 2026-12-20 on the commit that adds the crossed corners.
+
+7.1 DR3, the largest swing
+   ``make record-dr3``: ``linearity`` at ss, 3.0 V, -40 C with resistors at
+   wcs and the MIM at bcs (-10 %), top current, ranges 0 and 3. ``o`` stands
+   at 2.642 and 2.633 V at the full-scale sample, ``out`` at 2.474 and
+   2.479 V over a dark level of 0.832 V, SF2's source 0.526 and 0.521 V above
+   its drain, INL 0.090 and 0.100 %. The output range of the datasheet is
+   restated as 0.58 V (the dark level at the fast corner) to 2.48 V.
+
+7.2 DR7, level shifters and power-up
+   ``make record-dr7``. ``record-dr7-shift`` runs ``level_shift`` at sf,
+   3.6 V against 1.08 V, -40 C (``sf_cold``) and at the slow corner: every
+   one of the 45 driver edges flips, none flips astray, and the slowest
+   falling output takes 1.73 and 2.30 ns. ``record-dr7-third`` runs the same
+   with the shifter's two pull-downs at a third of their width (a copy that
+   make derives from the cell): every edge still flips, slowest 1.80 and
+   2.21 ns. ``record-dr7-power-up`` ramps ``vdda`` in 10 us and in 1 ms with
+   ``vddd`` at 0, at both corners: the shifter outputs stay at or below
+   0.14 V, their complements reach ``vdda``, and the ``dsw`` gate stays at
+   or below 33 mV, so every switch stays open. ``vref`` delivers at most
+   1.7 uA during the 10 us ramp and 0.04 uA during the 1 ms ramp.
+
+7.3 DR8, overrange
+   ``make record-dr8``: ``overrange`` on range 3 at the typical and slow
+   corners, a half-scale frame, 4 times full scale, half scale, 8 times full
+   scale and half scale. The held ``out`` is 2.770 V at 4 times and 2.674 V at
+   8 times full scale (typical; slow 2.535 and 2.453 V), so the reading folds
+   back by 96 mV (82 mV) with no flag. In the overloaded window ``o``
+   reaches its top and ``det`` falls to -0.48 and -0.51 V (slow -0.57 and
+   -0.60 V), forward-biasing the junctions on ``det``; at the next reset
+   ``o`` peaks at 3.63 V, 0.33 V above ``vdda`` (slow 3.26 V), and ``vref``
+   dips to 0.947 V behind its 100 Ohm source. The half-scale frame after
+   each overload reads within 0.23 and 0.34 mV (slow 0.33 and 0.53 mV) of
+   the one before it.
+
+7.4 Crossed corners
+   ``make record-crossed`` runs each block's shortest bench at the crossings
+   of the specification's ranges that the three locked corners leave out:
+   ss at 95 C and 3.0 V (``ss_hot``); ss at -40 C with 3.6 V and 1.32 V
+   (``ss_cold_high``); ff at 95 C with 3.0 V and 1.08 V (``ff_hot_low``);
+   ss with the passives at bcs (``ss_passives_fast``) and ff with them at
+   wcs (``ff_passives_slow``); fs at -40 C and sf at 95 C, both at the low
+   supplies. The benches are ``amp_gain``, ``stability`` and ``integrate``
+   for the core and its bias, ``level_shift`` for the shifters,
+   ``test_mode`` for the hold and the output buffer, and ``channel`` for the
+   whole with its sequencer. Mismatch samples stay at the typical corner.
+
+   Every row that these benches print holds at every crossing except the
+   photodiode bias, which misses as at the locked corners:
+
+   - ``amp_gain``: 72.43 (``ff_hot_low``) to 73.25 dB.
+   - ``stability``: reset margin 46.2 deg at ``ss_passives_fast`` on range
+     0, the lowest of any run, where the smaller MIM raises the unity gain of
+     the shorted reset state to 386 MHz, to 57.3 deg; integration margin
+     69.5 to 81.6 deg.
+   - ``level_shift``: every edge flips at every crossing, none astray; the
+     slowest falling output is 3.28 ns at ``ss_hot``.
+   - ``integrate``: ``det`` change 0.95 to 1.15 mV on every range;
+     amplifier headroom 105 to 141 mV; ``det`` from ``vref`` 0.05 to
+     0.13 mV in the dark, 1.86 to 2.46 mV at full scale on range 0 and 5.36
+     to 8.00 mV on range 3, the largest at ``ss_hot``, where the slow
+     amplifier's gm is lowest; the reset kick after a dark frame 0.21 to
+     0.84 mV; the ``vref`` dip 0.86 to 2.06 mV.
+   - ``test_mode``: test step at ``o`` 0.67 to 1.23 %, at ``out`` 0.08 to
+     0.67 %, on every range.
+   - ``channel``: charge gain at ``o`` -0.83 to -0.62 %, at ``out`` -0.66 to
+     -0.20 %, 20 nA -0.61 to +0.37 %, settling 0.23 to 0.35 mV, ``out``
+     still 20 ns after ``valid`` falls.
+
+   No block was mended. The rows ``detector_bias`` and
+   ``detector_reset_kick`` stay pending with the locked corners' figures;
+   the crossings add ``ss_hot`` as their worst case.
+
+8 Drawing of the core
+---------------------
+
+8.1 Estimated loads
+   The schematic of the drawn core no longer carries its estimated wire and
+   bottom-plate loads, which LVS refuses, and every bench that runs the core
+   simulates its extraction. Extraction gives about 11 fF of bottom plate a
+   unit against the 25 fF that the schematic assumed. The ``stability``
+   bench, which repeats the core's network as schematic, carries 12 fF a
+   unit on ``o``.
+
+8.2 Coupling from long risers
+   In the first drawing the devices of the row stood on its bottom, so the
+   pins of small devices rose 20 to 30 um beside each other. The first
+   channel run on the extraction broke down: the auto-zero dummy's gate line
+   ``az_d`` ran beside two ``amp_in`` risers (11.4 fF), its 3.3 V edge put
+   about 7 mV on the floating gate at every auto-zero release, and the
+   amplifier went to its rail (``integrate``: 4.5 mV in the dark, typical).
+   ``fb`` also saw 11.8 fF of ``o``, in parallel with the 1 pF of range 0 and
+   not with the others, about 1 % on the 8:1 gain ratio. Every MOS now hangs
+   from the row's top, the fb, o and amp_in pins of the short and auto-zero
+   switches join on straps instead of rising side by side, and Cc's bottom
+   plates reach ``fb`` over a Metal4 link under the array. ``amp_in`` to
+   ``az_d`` fell to 0.37 fF and ``fb`` to ``o`` to 3.7 fF. Of that, about
+   2.7 fF is the fringe of group A's own plates, which every unit has and
+   which therefore scales with the range, and about 1 fF is the short
+   switch and its wiring.
+
+8.3 A pin for every port
+   The cascode slip of note 6.7 leaves ``vcp`` unused in the core, and the
+   layout script drew no pin for a net without devices, so extraction of the
+   faulty copy stopped. The script now draws a labelled stub for such a port.
+
+8.4 Bent resistors
+   LVS counts each bend of an ``rhigh`` as 1.18 um of length and the model
+   as 0.68 um, so the legs are cut for the mean, which leaves both within
+   1 % of the schematic.

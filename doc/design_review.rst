@@ -47,8 +47,9 @@ signoff/rssi.toml`` (typical, slow and fast corners) unless noted.
      - high
      - Clamp half a cycle after the reference release, ``o`` budgeted at
        Veq + 1.7 V.
-     - Not run yet. The recorded run of ``linearity`` at ss with
-       capacitors at -10 % comes with the corner work.
+     - Recorded run DR3 (design notes, section 7): ``o`` at 2.64 V at the
+       full-scale sample, ``out`` at 2.48 V, SF2's source 0.52 V above its
+       drain, INL 0.090 and 0.100 % on ranges 0 and 3, core extracted.
    * - DR4
      - Two PMOS followers from one clamp did not fit at the slow corner.
      - medium
@@ -74,17 +75,20 @@ signoff/rssi.toml`` (typical, slow and fast corners) unless noted.
        ``vref``.
      - medium
      - Three times margin at the slow corner, outputs low without ``vddd``.
-     - Not run yet as a project run. A block run of the level shifter at sf,
-       3.6 V, 1.08 V, -40 C flipped with the pull-downs at a third of their
-       width, and a power-up with ``vddd`` at 0 kept every output below
-       16 mV. The recorded runs come with the corner work.
+     - Recorded runs DR7 (design notes, section 7): at sf, 3.6 V, 1.08 V,
+       -40 C every one of 45 driver edges flips, also with the pull-downs at
+       a third of their width; a power-up with ``vddd`` at 0 keeps every
+       shifter output at or below 0.14 V and the ``dsw`` gate at or below
+       33 mV.
    * - DR8
      - Above about four times full scale on range 3 the held change folds
        back.
      - medium
      - None inside the specification. An overrange flag is planned.
-     - Not run yet. The recorded run at 4 and 8 times full scale comes with
-       the corner work.
+     - Recorded run DR8 (design notes, section 7): ``out`` reads 96 mV
+       (typical) and 82 mV (slow) less at 8 times than at 4 times full
+       scale, and the next frame reads within 0.53 mV of the same frame
+       before the overload.
    * - DR9
      - ``valid`` was high after reset before any sample.
      - medium
@@ -165,3 +169,165 @@ entered here with what the first transistor cut showed.
        synchronised samples agree, otherwise the old range is kept.
      - In the RTL. The sequencer bench that drives skewed bits is not built
        yet and is on the pending list.
+
+3 Review of the first cut
+-------------------------
+
+The first transistor cut was read as netlists and waveforms, and each
+finding is entered below with the run or test that now covers it. Results
+are from ``signoff run signoff/rssi.toml`` in ``.ci/run`` on a fresh clone
+(2026-12-20), over the typical, slow and fast corners with the core
+extracted and the other blocks as schematics, unless noted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Run or test and result
+   * - F1
+     - ``det`` sat 8.4 mV below ``vref`` through the window on range 3 at
+       full scale and 1.4 mV above it in the dark (the reference switch's
+       drop stored on Cc, and the auto-zero dummies turning on early).
+     - high
+     - Reference switch 20 um (about 100 Ohm), dummies driven from the
+       switch's own gate through a local inverter, Cc 4 pF. Range 3 at full
+       scale is out of reach within the power limit (design notes, 6.1).
+     - Own rows ``detector_bias`` (ranges 0 and 3) and
+       ``detector_bias_mismatch`` (30 samples): range 0 and 3 in the dark 0.06 to 0.11 mV; range 0 at full scale 1.99 (slow), 2.09 (typical) and 2.31 mV (fast); range 3 at full scale 5.94 to 6.16 mV, missed and pending; 30 samples 5.82 to 6.09 mV, missed and pending.
+   * - F2
+     - Each reset edge pulled ``det`` by -150 to -450 mV for about 40 ns
+       through Cf.
+     - high
+     - Feedback plates and Cc on an internal node ``fb``, shorted to ``o``
+       and recharged from ``vref`` while ``det`` is held alone. Slow,
+       ordered gates on the detector switches.
+     - Own row ``detector_reset_kick`` (range 3 at full scale): 6.00 to 6.23 mV, missed and pending: the largest distance is the window's own offset at the sample opening, not an edge.
+       ``integrate`` prints the edges after a dark frame
+       (``dark_kick_mv``): 0.25 to 0.89 mV (range 0 to 3, every corner), against -150 to -450 mV before.
+   * - F3
+     - The first frame after reset read 6 % high under ``valid``.
+     - medium
+     - ``sample`` asserted in the reset state, and ``valid`` held low until
+       a window on the requested range has been sampled.
+     - Own row ``first_frame_out``: -0.68 to -0.32 %, met. ``channel`` prints frame 0
+       (``frame0_out_error_pct``): -0.67 to -0.32 %, with ``valid`` low.
+   * - F9
+     - ``valid`` fell on the edge that closed the ``z`` clamp.
+     - high
+     - ``valid`` ends 125 ns before the ``z`` clamp closes.
+     - Own row ``out_hold``: 0 to 0.001 mV, met, against 48 mV before.
+   * - F4
+     - The hold lagged ``o`` by about 40 ns, 2 % of the window.
+     - medium
+     - The ``z`` clamp opens a half cycle after the ``x`` clamp, SF1 at
+       20 uA. About 0.5 % of stretch remains for a ramp, stated in the
+       datasheet.
+     - ``channel`` prints ``chain_gain``: 0.987 to 0.988.
+   * - F5
+     - No row read the channel below 1/8 of full scale.
+     - medium
+     - Own row at 20 nA.
+     - Own row ``function_low``: -0.56 to +0.08 %, met. A run with the simulator's default
+       abstol is in the design notes.
+   * - F6
+     - The cascode slip left the gain at 66 dB, above its limit.
+     - medium
+     - Own headroom row, and a second entry of the same fault aimed at it.
+     - Own row ``amp_headroom``: 105 (slow) to 141 mV (fast), met; with the slip -83 to -66 mV. Faults ``cascode_headroom``
+       (caught) and ``cascode_bias`` on the gain row (listed miss).
+   * - F7
+     - The auto-zero noise term grew sevenfold from 27 to 95 C.
+     - low
+     - The ``x`` clamp opens with the reference switch and the ``z`` clamp
+       250 ns later. Cause in the design notes, 6.8.
+     - ``noise`` prints every term: ``auto_zero`` 45 e- at 27 C and 31 e- at 95 C (83 and 621 e- before); total 663 and 737 e-, met.
+   * - F10
+     - The level shifter's slow edge turned the auto-zero dummies on before
+       the switch opened.
+     - high
+     - Dummies driven from the switch's own gate through a local inverter.
+     - ``integrate``, dark window: ``det`` 0.06 to 0.11 mV from ``vref`` in the dark window (1.4 mV before).
+   * - F11
+     - The largest swing (ss, 3.0 V, -40 C, MIM -10 %) was outside the
+       stated output range.
+     - low
+     - Output range restated from the recorded run.
+     - Recorded run DR3 in the design notes, section 7.
+   * - F8
+     - ``.ci/run`` used ``make`` without installing it, and the README's
+       set-up was not the one CI runs.
+     - low
+     - ``.ci/run`` installs ``make`` and runs the README's two commands in a
+       virtual environment.
+     - ``.ci/run`` on a fresh clone.
+
+4 Review of the changed reset sequence
+--------------------------------------
+
+The changed core and frame timing were given, with the specification, to a
+reviewer who had no part in them, before they were built. The review worked
+every edge of the new sequence through at the corners and ran scratch copies
+of the prototype. Its faults are entered below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Run or test and result
+   * - C1
+     - The hand-over of ``det`` from the loop to the reference switch moved
+       ``det`` by up to 3.9 mV at the fast corner, dark, through the
+       reference switch's dummy and gate charge.
+     - medium
+     - Dummy removed, ``dsw`` delayed about 40 ns behind the reference
+       switch, slower gates (design notes, 6.2).
+     - ``integrate`` prints ``dark_kick_mv``: 0.25 (slow) to 0.89 mV (fast), against 3.9 mV in the review's prototype.
+   * - C2
+     - The first valid reading after reset ran on range 0 with no test plate,
+       whatever the pins asked.
+     - medium
+     - ``valid`` waits for the first window after a range and mode have
+       been taken.
+     - Own row ``first_frame_out`` reads the first frame under ``valid``:
+       -0.68 to -0.32 %, met.
+   * - C3
+     - The reset loop was measured only before the auto-zero release. With
+       ``fb`` shorted to ``o`` and ``x`` floating, the margin is near 50 deg.
+     - medium
+     - The ``stability`` bench runs four reset states and reports the worst.
+     - Row ``pm_reset``: 48.2 (slow, range 0) to 55.2 deg, met; the crossed corners of the design notes, section 7, go down to 46.2 deg.
+   * - C4
+     - The plan's reason for the range 3 offset being out of reach did not
+       match its own waveforms: part of it is switch and source drop.
+     - medium
+     - The offset is split into its parts and the power argument redone
+       (design notes, 6.1).
+     - Own row ``detector_bias`` stays pending with its best figure.
+   * - C5
+     - A reset asserted inside the window closes the auto-zero switch with
+       ``dsw`` still on, and ``det`` falls 639 mV for 70 ns.
+     - low
+     - None: the reset is for power-up and test, and the datasheet says so.
+     - A review run only.
+   * - C6
+     - The recharge of ``fb`` pulls the ``vref`` node down by up to 1.8 mV
+       at the fast corner, and ``det`` follows it.
+     - low
+     - None: ``det`` stays within 0.6 mV of the ``vref`` pin, and the
+       datasheet gives the load on ``vref``.
+     - ``integrate`` prints ``vref_dip_mv``: 1.0 (slow) to 1.9 mV (fast).
+   * - C7
+     - The hold's lag is longer while ``z`` is clamped, which stretches the
+       window for a ramp by about 1 %, but not a test step.
+     - low
+     - SF1 at 20 uA halves the stretch. One output-path gain of 0.985 is
+       stated between the two.
+     - ``function_out`` and ``test_step_out``: -0.68 to -0.32 % and 0.21 to 0.54 %, met.

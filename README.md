@@ -3,24 +3,34 @@
 The channel measures the average current of a photodiode, from 20 nA to 6 uA
 on four ranges, for an optical receiver. It is an auto-zeroed,
 capacitive-feedback transimpedance amplifier in its AC-coupled single-ended
-form. The photodiode bias node `det` is held at `vref` (1.0 V) within 2 mV,
-the current is integrated on 1, 2, 4 or 8 pF over a 2 us window of each 4 us
-frame, and the change is passed through two clamped couplings and two PMOS
-source followers to a held, buffered output for the ADC (2 pF). A
-charge-injection test mode steps 0.5 pF by `vref` into `det`, so that the gain
-of every range can be checked without light. A SystemVerilog sequencer makes
-every phase from the 4 MHz clock.
+form. The photodiode bias node `det` is held at `vref` (1.0 V), the current
+is integrated on 1, 2, 4 or 8 pF over a 2 us window of each 4 us frame, and
+the change is passed through two clamped couplings and two PMOS source
+followers to a held, buffered output for the ADC (2 pF). The feedback plates
+and the 4 pF coupling capacitor sit on an internal node `fb` that `dsw` joins
+to `det` only for the window, so the reset of the integrator never pulls on
+the photodiode. A charge-injection test mode steps 0.5 pF by `vref` into
+`det`, so that the gain of every range can be checked without light. A
+SystemVerilog sequencer makes every phase from the 4 MHz clock. The
+integrator core is drawn, and every bench that runs it simulates its
+extracted netlist.
 
 ```
-                 vref        vref/vss
-                  |            |
-                [rst]      [tp_hi/tp_lo]
-                  |            |
- photodiode --+-- det ---||Ct--+ tp
+                 vref            vref/vss
+                  |                 |
+                [rst]          [tp_hi/tp_lo]
+                  |                 |
+ photodiode --+-- det --||Ct 0.5 pF-+ tp
  1 pF, 10 G   |     |
+              |   [dsw]      vref
+              |     |         |
+              |     |       [pre]
+              |     |         |
+              |     fb -------+---[short]---+
+              |     |                       |
               |     +--||Cf (1,2,4,8 pF, switched bank)--+
               |     |                                    |
-              |    ||Cc 2 pF                             |
+              |    ||Cc 4 pF                             |
               |     |             ctia_amp               |
               |     g ---[az]--- (150 uA, cascoded) ---- o ---||Cls 4 pF--- x ---SF1---[sample]--R--- h ---||C2 4 pF--- z ---SF2--- out
               |                                                             |                             |                |         |
@@ -31,63 +41,85 @@ every phase from the 4 MHz clock.
 ## Results
 
 The table gives every row of the specification and the project's own rows,
-from one `signoff run signoff/rssi.toml` over the typical, slow and fast
-corners (schematic view: no block is drawn yet, so nothing is extracted). The
-least and greatest value are over the corners and, where the row asks for
-them, ranges, temperatures and 30 mismatch samples.
+from `signoff run signoff/rssi.toml` in `.ci/run` on a fresh clone
+(2026-12-20), over the typical, slow and fast corners, with the integrator
+core extracted and the other blocks as schematics (signoff labels such a run
+"schematic", because not every block is drawn). The least and greatest value
+are over the corners and, where the row asks for them, ranges, temperatures
+and 30 mismatch samples. `signoff run signoff/integrator_core.toml` signs
+the drawn core off alone: DRC clean, LVS match and `core_gain` 72.49 to
+73.21 dB extracted, SIGNOFF PASS.
 
 | Row | Limit | Least | Greatest | Worst at | Status |
 |---|---|---|---|---|---|
-| gain, open-loop DC gain at mid-swing (dB) | at least 60 | 72.48 | 73.21 | fast | met, schematic |
-| detector_hold, `det` change over 1.5 V, 1 pF (mV) | at most 2 | 0.78 | 1.50 | fast | met, schematic |
-| pm_reset, phase margin in reset, each range (deg) | at least 45 | 79.6 | 94.4 | typical, range 0 | met, schematic |
-| pm_integrate, phase margin in integration, each range (deg) | at least 45 | 68.3 | 78.8 | slow, range 2 | met, schematic |
-| function_typical, charge gain error at `o` (%) | -3 to 3 | -0.095 | -0.095 | typical | met, schematic |
-| function, charge gain error at `o` (%) | -3 to 3 | -0.173 | -0.036 | fast | met, schematic |
-| settling, held `out` at `valid` (mV) | at most 1 | 0.113 | 0.168 | fast | met, schematic |
-| inl, each range (% of full scale) | at most 1 | 0.026 | 0.066 | slow, range 3 | met, schematic |
-| inl_stretch (% of full scale) | at most 0.3 | 0.026 | 0.066 | slow, range 3 | met, schematic |
-| test_step, against a dark frame, each range (%) | -2 to 2 | -0.040 | 0.404 | fast, range 3 | met, schematic |
-| ratio_2to1, mean and 3 sigma, 30 samples (%) | -1 to 1 | -0.090 | 0.095 | typical | met, schematic |
-| ratio_4to1, mean and 3 sigma, 30 samples (%) | -1 to 1 | -0.087 | 0.118 | typical | met, schematic |
-| ratio_8to1, mean and 3 sigma, 30 samples (%) | -1 to 1 | -0.069 | 0.159 | typical | met, schematic |
-| noise, 1 pF, 27 and 95 C, estimate (e-) | at most 1200 | 625 | 929 | 95 C | met, schematic |
-| noise_stretch, 27 C, estimate (e-) | at most 800 | 625 | 625 | 27 C | met, schematic |
-| power, 3.3 V, 27 C (mW) | at most 1.0 | 0.697 | 0.697 | typical | met, schematic |
+| gain, open-loop DC gain at mid-swing (dB) | at least 60 | 72.49 | 73.21 | fast | met, core extracted |
+| detector_hold, `det` change over 1.5 V, 1 pF (mV) | at most 2 | 0.99 | 1.03 | fast | met, core extracted |
+| pm_reset, phase margin in reset, each range (deg) | at least 45 | 48.2 | 55.2 | slow, range 0 | met, schematic of the core's network |
+| pm_integrate, phase margin in integration, each range (deg) | at least 45 | 69.7 | 80.6 | slow, range 3 | met, schematic of the core's network |
+| function_typical, charge gain error at `o` (%) | -3 to 3 | -0.72 | -0.72 | typical | met, core extracted |
+| function, charge gain error at `o` (%) | -3 to 3 | -0.86 | -0.62 | fast | met, core extracted |
+| settling, held `out` at `valid` (mV) | at most 1 | 0.235 | 0.346 | fast | met, core extracted |
+| inl, each range (% of full scale) | at most 1 | 0.062 | 0.113 | slow, range 0 | met, core extracted |
+| inl_stretch (% of full scale) | at most 0.3 | 0.062 | 0.113 | slow, range 0 | met, core extracted |
+| test_step, against a dark frame, each range (%) | -2 to 2 | 0.70 | 1.50 | fast, range 3 | met, core extracted |
+| ratio_2to1, 3 sigma of 30 samples (%) | -1 to 1 | | 0.24 | typical | met, core extracted |
+| ratio_4to1, 3 sigma of 30 samples (%) | -1 to 1 | | 0.34 | typical | met, core extracted |
+| ratio_8to1, 3 sigma of 30 samples (%) | -1 to 1 | | 0.34 | typical | met, core extracted |
+| noise, 1 pF, 27 and 95 C, estimate (e-) | at most 1200 | 663 | 737 | 95 C | met, core extracted |
+| noise_stretch, 27 C, estimate (e-) | at most 800 | 663 | 663 | 27 C | met, core extracted |
+| power, 3.3 V, 27 C (mW) | at most 1.0 | 0.738 | 0.738 | typical | met, core extracted |
+| core_area, reported only (um²) | none | 43,388 | 43,388 | | drawn core |
 | model_agreement (mV) | at most 10 | | | | pending, no model yet |
 | logic_bench, logic_reset, logic_route, logic_slack_slow, logic_slack_fast | | | | | pending, not built yet |
-| detector_hold_ranges, own row, every range (mV) | at most 2 | 0.78 | 1.54 | fast, range 3 | met, schematic |
-| function_out, own row, at `out` through 0.97 (%) | -3 to 3 | -0.765 | -0.467 | fast | met, schematic |
-| test_step_out, own row, at `out` through 0.97 (%) | -2 to 2 | 0.393 | 0.992 | typical, range 1 | met, schematic |
+| detector_hold_ranges, own row, every range (mV) | at most 2 | 0.99 | 1.14 | fast, range 3 | met, core extracted |
+| detector_bias, own row, dark and full scale, ranges 0 and 3 (mV) | at most 2 | 1.99 | 6.16 | fast, range 3 | missed, pending |
+| detector_bias_mismatch, own row, range 3, 30 samples (mV) | at most 2 | 5.82 | 6.09 | typical | missed, pending |
+| detector_reset_kick, own row, range 3 (mV) | at most 2 | 6.00 | 6.23 | fast | missed, pending |
+| amp_headroom, own row, PMOS source margin (mV) | at least 0 | 105 | 141 | slow | met, core extracted |
+| function_out, own row, at `out` through 0.985 (%) | -3 to 3 | -0.68 | -0.32 | fast | met, core extracted |
+| first_frame_out, own row, first reading under `valid` (%) | -3 to 3 | -0.68 | -0.32 | fast | met, core extracted |
+| function_low, own row, 20 nA on range 0 (%) | -3 to 3 | -0.56 | +0.08 | fast | met, core extracted |
+| out_hold, own row, 20 ns after `valid` falls (mV) | at most 1 | 0 | 0.001 | fast | met, core extracted |
+| test_step_out, own row, at `out` through 0.985 (%) | -2 to 2 | 0.21 | 0.54 | typical, range 3 | met, core extracted |
 
-The rows that the specification asks of an extracted core (gain,
-detector_hold, inl) are met on the schematic only until `integrator_core` is
-drawn. The noise figure is an estimate from `.noise` plus the kT/C of every
-reset and hold capacitor, because ngspice has no periodic noise analysis and
-its devices are silent in transient. The planted fault `cascode_bias` is not
-caught by the gain row. `signoff/pending` lists it, with every part not built
-yet, and CI prints that list. The datasheet is `doc/datasheet.rst`, the
-design notes are `doc/design_notes.rst` and the review table is
-`doc/design_review.rst`.
+The photodiode bias holds within 2 mV in the dark (0.06 to 0.11 mV) and at
+full scale on range 0 only at the slow corner (1.99 mV; 2.09 typical, 2.31
+fast). At full scale on ranges 1 to 3 `det` sits 2.6 to 6.2 mV below `vref`
+(`integrate`, every range), by the photocurrent's drop in the reference path
+and by the amplifier's output current over its gm. Three
+recorded attempts are in the design notes, section 6.1, and the rows stay in
+`signoff/pending` with their best figures. The noise figure is an estimate
+from `.noise` plus the kT/C of every reset and hold capacitor, because
+ngspice has no periodic noise analysis and its devices are silent in
+transient. The planted fault `cascode_bias` is not caught by the gain row and
+is caught by the headroom row (`cascode_headroom`); the planted layout fault
+`layout_group` is caught by LVS of the drawn core. `signoff/pending` lists
+every miss, with every part not built yet, and CI prints that list. The
+datasheet is `doc/datasheet.rst`, the design notes are
+`doc/design_notes.rst` and the review table is `doc/design_review.rst`.
 
 ## Use
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with
-XSPICE and `d_cosim`, Icarus Verilog, GNU make, and `signoff`, the project's
-sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+XSPICE and `d_cosim`, Icarus Verilog, KLayout, Magic, Netgen, GNU make, and
+`signoff`, the project's sign-off command. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed stands in `signoff/pending`.
 
 On a fresh machine, the channel at the typical corner, with a plot of its
 frames in `build/channel_frame.png`:
 
-    python3 -m pip install -r requirements.txt && make channel
+    python3 -m venv build/venv && build/venv/bin/python -m pip install -r requirements.txt && PATH="$PWD/build/venv/bin:$PATH" make channel
 
-The tests (unit tests of the measurement code, then `signoff run` whole):
+The tests (unit tests of the measurement code, then `signoff run` whole on
+each configuration in `signoff/`):
 
-    python3 -m pip install -r requirements.txt && make test
+    python3 -m venv build/venv && build/venv/bin/python -m pip install -r requirements.txt && PATH="$PWD/build/venv/bin:$PATH" make test
 
-`.ci/run` installs what it needs into a virtual environment, builds the
-sequencer from source, runs `make test` and prints `signoff/pending`.
+`.ci/run` installs the Debian packages it needs, runs the second command
+and prints `signoff/pending`. `make layout` draws the core into
+`build/gds/integrator_core.gds`, and `make records` runs the recorded runs,
+which CI does not run, into `build/records/`.
 
 ## Layout of the project
 
@@ -96,7 +128,9 @@ sequencer from source, runs `make test` and prints `signoff/pending`.
 | `cells/` | one SPICE subcircuit a block, and the channel top `rssi_channel` |
 | `rtl/` | the sequencer and its `d_cosim` wrapper |
 | `benches/` | ngspice decks, one a bench, and their shared stimuli |
+| `layout/` | the layout script of the integrator core and its picture |
 | `rssi/` | measurement code that the benches' post scripts run |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `records/` | configurations of the recorded runs, off the sign-off corners |
 | `tests/` | unit tests, and planted faults in `tests/faults/` |
 | `doc/` | datasheet, design notes, review table and plots |
