@@ -8,17 +8,30 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL := build/signoff/rssi.sim.channel/spec/channel/typical
 PYTHON  ?= python3
 
-.PHONY: all channel unit test signoff clean
+.PHONY: all channel figures logic unit test signoff clean
 all: rtl layout
 
 include rtl/Makefile.inc
 include layout/Makefile.inc
+include model/Makefile.inc
 include records/Makefile.inc
+include flow/Makefile.inc
 
 # whole channel at the typical corner, and a plot of its frames
 channel: rtl
 	signoff sim $(CONFIG) channel --corner typical
 	PYTHONPATH=. $(PYTHON) scripts/plot_frame.py $(CHANNEL)/frame.txt build/channel_frame.png
+
+# frame timing figure of the datasheet, from a run of the sequencer
+figures: doc/frame_timing.png
+
+doc/frame_timing.png: rtl/rssi_sequencer.sv scripts/timing_dump.sv scripts/plot_timing.py
+	$(PYTHON) scripts/plot_timing.py $@
+
+# sequencer testbenches in Icarus
+logic:
+	sh tb/run_bench.sh sequencer_bench
+	sh tb/run_bench.sh sequencer_reset
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -24,6 +24,20 @@ amplifier's low-frequency noise by correlated double sampling. Two PMOS
 source followers, each starting from a clamped node, deliver the full swing
 to ``out``.
 
+The following diagram shows the signal path.
+
+.. code-block:: text
+
+   photodiode -- det --[dsw]-- fb --+--||Cf (1, 2, 4, 8 pF)--+
+                  |                 |                        |
+                [rst]             ||Cc 4 pF                  |
+                  |                 |                        |
+                 vref               g --[az]-- ctia_amp ---- o --||Cls-- x --SF1--[sample]-- h --||C2-- z --SF2-- out
+                                                                      |                    |         |
+                                                                   [clamp]                Ch      [clamp_z]
+
+   rssi_sequencer (clk, rst_n, range, test_en) -> level shifters -> switches, valid
+
 The circuits are hand-written SPICE on the PDK's thick-oxide devices
 (``sg13_hv_nmos``, ``sg13_hv_pmos``), MIM capacitors (``cap_cmim``, 0.5 pF
 units) and ``rppd`` and ``rhigh`` poly resistors. The integrator core is drawn
@@ -44,7 +58,7 @@ Pin            Kind      Range             Use
 ``det``        analog    ``vref``          photodiode cathode
 ``vref``       analog    1.0 V             detector bias and test-step level
 ``ibias``      analog    5 uA              bias current, sunk from a source at vdda
-``out``        analog    0.58 to 2.48 V        held output into 2 pF
+``out``        analog    0.58 to 2.48 V    held output into 2 pF
 ``clk``        logic     4 MHz             frame clock, both edges used
 ``rst_n``      logic     active low        asynchronous reset of the sequencer
 ``range[1:0]`` logic     0 to 3            1, 2, 4 or 8 pF from the next frame
@@ -55,7 +69,8 @@ Pin            Kind      Range             Use
 ``vref`` carries the photocurrent while ``det`` is held, up to 6 uA, and the
 recharge of ``fb`` in every frame: about 15 uA at its start, decaying over
 about 0.3 us, about 4 pC a frame on range 3. Behind the 100 Ohm source of the
-test bench this moves the ``vref`` pin by up to 1.0 (slow) to 1.9 mV (fast), in the ``integrate`` bench mV.
+``integrate`` bench this moves the ``vref`` pin by 1.0 (slow) to 1.9 mV
+(fast).
 
 3 Operation
 -----------
@@ -90,6 +105,14 @@ stays low until a window has been sampled on the range and mode that the pins
 asked for, which is the second frame. ``valid`` ends 125 ns before the ``z``
 clamp closes, so ``out`` holds for an ADC that samples on the falling edge.
 
+``range`` selects the feedback groups, which add up: group A (1 pF) is
+always in, ``en_b`` adds B from range 1, ``en_c`` adds C from range 2 and
+``en_d`` adds D on range 3. While ``rst_n`` is low the sequencer holds the
+end of a frame: ``az``, ``rst``, ``tp_hi``, ``clamp``, ``sample`` and ``pre``
+asserted, every other phase and ``valid`` low, range 0. ``rst_n`` is
+released through two flip-flops, and frame 0 begins on the third rising
+clock edge after its release.
+
 The reset is asserted asynchronously and is meant for power-up and test.
 Asserted inside a window, it closes the auto-zero switch while ``dsw`` is
 still on, and ``det`` moves by several hundred millivolts for about 70 ns.
@@ -99,9 +122,25 @@ the window, and the ranges scale by 2. The change at ``out`` is the change of
 ``o`` times the output-path gain, stated as 0.985. The hold follows ``x`` with
 a lag of about 20 ns, which is longer while ``z`` is clamped, so for a
 constant current the held change is that of a window about 0.5 % longer than
-2 us, and the output-path gain is about 0.988 for a ramp and 0.979 for a test
-step (``channel`` prints 0.987 to 0.988 for the ramp over the three corners, and ``test_mode`` gives 0.976 to 0.980 for the step). In a test frame ``o`` steps by ``vref`` times 0.5 pF over
-the range's feedback capacitance: 0.5, 0.25, 0.125 and 0.0625 V.
+2 us. The output-path gain is 0.987 to 0.988 for a constant current
+(``channel``) and 0.976 to 0.980 for a test step (``test_mode``), over the
+three corners with the core extracted.
+
+The figure shows the phases of a test frame as the sequencer makes them in
+Icarus Verilog (``make figures``, ``scripts/plot_timing.py``).
+
+.. image:: frame_timing.png
+
+3.1 Test mode
+   With ``test_en`` high, the next frame taken is a test frame: ``tp_lo``
+   pulls the bottom of the 0.5 pF test plate from ``vref`` to ``vss`` inside
+   the window, and the plate puts ``vref`` times 0.5 pF onto ``det``. ``o``
+   steps by 0.5, 0.25, 0.125 and 0.0625 V on ranges 0 to 3. Read against a
+   dark frame, the step checks the gain of every range without light: 0.70
+   to 1.50 % above ``vref`` times Ct over Cf at ``o``, and 0.21 to 0.54 %
+   above it through the stated 0.985 at ``out`` (``test_mode``, three
+   corners, core extracted). The photocurrent adds to the step, so a test
+   frame is read in the dark or against a frame of the same light.
 
 4 Characteristics
 -----------------

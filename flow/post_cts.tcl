@@ -1,0 +1,14 @@
+# ----------------------------------------------------------------------------
+# post_cts.tcl
+# Timing repair against the built clock tree
+# ----------------------------------------------------------------------------
+
+# The SDC is read again once the tree exists, so that its port delays count
+# from the registers' mean clock arrival.
+set ::clock_tree_built 1
+source $::env(SEQUENCER_SDC)
+estimate_parasitics -placement
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose

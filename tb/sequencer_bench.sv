@@ -1,0 +1,516 @@
+// ----------------------------------------------------------------------------
+// sequencer_bench.sv
+// Self-checking testbench of the sequencer and channel model
+// ----------------------------------------------------------------------------
+
+`timescale 1ps/1ps
+
+module sequencer_bench;
+
+  // --------------------------------------------------------------------------
+  // Frame table
+  // --------------------------------------------------------------------------
+
+  // Times are in picoseconds. The phase intervals are those of the datasheet's
+  // frame table (Operation, section 3), entered in microseconds.
+  localparam longint HALF   = 125_000;
+  localparam longint FRAME  = 32 * HALF;
+  localparam longint TAKE   = 3_625_000;
+  localparam longint SETTLE = HALF / 2;
+
+  localparam int AZ = 0, RST = 1, TP_HI = 2, TP_LO = 3, CLAMP = 4, CLAMP_Z = 5,
+                 SAMPLE = 6, DSW = 7, SHORT = 8, PRE = 9, VALID = 10,
+                 EN_B = 11, EN_C = 12, EN_D = 13;
+  localparam int PHASES  = 11;
+  localparam int OUTPUTS = 14;
+
+  string  label    [OUTPUTS];
+  longint start_at [PHASES];
+  longint stop_at  [PHASES];
+
+  task automatic phase_row(input int index, input string name, input real start_us, input real stop_us);
+    label[index]    = name;
+    start_at[index] = longint'(start_us * 1.0e6);
+    stop_at[index]  = longint'(stop_us * 1.0e6);
+  endtask
+
+  initial begin
+    phase_row(AZ,      "az",      3.500, 0.875);
+    phase_row(RST,     "rst",     3.375, 1.000);
+    phase_row(TP_HI,   "tp_hi",   3.500, 1.000);
+    phase_row(DSW,     "dsw",     0.750, 3.375);
+    phase_row(SHORT,   "short",   3.500, 3.625);
+    phase_row(PRE,     "pre",     3.625, 0.625);
+    phase_row(CLAMP,   "clamp",   3.750, 1.000);
+    phase_row(CLAMP_Z, "clamp_z", 0.625, 1.250);
+    phase_row(SAMPLE,  "sample",  0.750, 3.250);
+    phase_row(TP_LO,   "tp_lo",   1.750, 3.000);
+    phase_row(VALID,   "valid",   3.375, 0.500);
+    label[EN_B] = "en_b";
+    label[EN_C] = "en_c";
+    label[EN_D] = "en_d";
+  end
+
+  // --------------------------------------------------------------------------
+  // Channel figures
+  // --------------------------------------------------------------------------
+
+  // The dark level is taken from the first reading and must leave room for
+  // full scale within the output range of the datasheet's pin table. The
+  // reading is held from the window's end and read twice under valid. Its
+  // tolerance is 1 % of the change plus 2 mV. The model's output-path
+  // gain may lie anywhere in the 0.976 to 0.988 that the datasheet gives for
+  // a test step and a constant current, 0.9 % from the stated 0.985, and its
+  // noise is about 0.1 mV a frame on range 0. A window one half cycle short
+  // or long moves the change by 6 %.
+  localparam real VREF         = 1.0;
+  localparam real UNIT         = 0.5e-12;
+  localparam real OUTPUT_GAIN  = 0.985;
+  localparam real OUT_LOW      = 0.58;
+  localparam real OUT_HIGH     = 2.48;
+  localparam real FULL_SCALE   = 1.5;
+  localparam real RELATIVE_TOL = 0.01;
+  localparam real ABSOLUTE_TOL = 2.0e-3;
+  localparam real LIGHT        = 0.5e-6;
+
+  real window;
+
+  initial window = 1.0e-12 * (stop_at[SAMPLE] - stop_at[CLAMP_Z]);
+
+  function automatic real feedback(input int range);
+    return 2.0 * UNIT * (1 << range);
+  endfunction
+
+  // --------------------------------------------------------------------------
+  // Design and model
+  // --------------------------------------------------------------------------
+
+  logic       clk = 1'b0;
+  logic       rst_n;
+  logic [1:0] range = 2'd0;
+  logic       test_en = 1'b0;
+  real        photo_current = 0.0;
+  real        out;
+
+  logic az, rst, tp_hi, tp_lo, clamp, clamp_z, sample, dsw, short, pre;
+  logic en_b, en_c, en_d, valid;
+
+  always #(HALF) clk = ~clk;
+
+  rssi_sequencer sequencer (
+    .clk (clk), .rst_n (rst_n), .range (range), .test_en (test_en),
+    .az (az), .rst (rst), .tp_hi (tp_hi), .tp_lo (tp_lo), .clamp (clamp),
+    .clamp_z (clamp_z), .sample (sample), .dsw (dsw), .short (short), .pre (pre),
+    .en_b (en_b), .en_c (en_c), .en_d (en_d), .valid (valid)
+  );
+
+  rssi_channel_model channel (
+    .photo_current (photo_current),
+    .az (az), .rst (rst), .tp_hi (tp_hi), .tp_lo (tp_lo), .clamp (clamp),
+    .clamp_z (clamp_z), .sample (sample), .dsw (dsw), .short (short), .pre (pre),
+    .en_b (en_b), .en_c (en_c), .en_d (en_d),
+    .out (out)
+  );
+
+  logic [OUTPUTS-1:0] outputs;
+
+  assign outputs = {en_d, en_c, en_b, valid, pre, short, dsw, sample, clamp_z,
+                    clamp, tp_lo, tp_hi, rst, az};
+
+  // --------------------------------------------------------------------------
+  // Failures
+  // --------------------------------------------------------------------------
+
+  localparam int REPORTED = 40;
+
+  int failures = 0;
+  int checks   = 0;
+
+  task automatic fail(input string text);
+    failures++;
+    if (failures <= REPORTED)
+      $display("FAIL %0.3f us: %s", $realtime / 1.0e6, text);
+    if (failures == REPORTED)
+      $display("further failures are counted only");
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Frame plan
+  // --------------------------------------------------------------------------
+
+  // Each frame may run on one of two ranges and one of two modes: the old or
+  // the new request, where the pins moved near the taking edge. The first
+  // sight of the outputs decides which, and every later check holds to it.
+  localparam int FRAMES = 256;
+
+  int     range_old  [FRAMES];
+  int     range_new  [FRAMES];
+  int     range_seen [FRAMES];
+  int     test_old   [FRAMES];
+  int     test_new   [FRAMES];
+  int     test_seen  [FRAMES];
+  int     reads      [FRAMES];
+  int     kept  = 0;
+  int     taken = 0;
+  bit     running = 1'b0;
+  longint origin  = 0;
+  real    dark    = 0.0;
+  real    worst   = 0.0;
+  bit     dark_known = 1'b0;
+
+  function automatic longint now();
+    return longint'($realtime);
+  endfunction
+
+  task automatic clear_plan();
+    for (int f = 0; f < FRAMES; f++) begin
+      range_old[f]  = -1;
+      range_new[f]  = -1;
+      range_seen[f] = -1;
+      test_old[f]   = -1;
+      test_new[f]   = -1;
+      test_seen[f]  = -1;
+      reads[f]      = 0;
+    end
+  endtask
+
+  task automatic plan(input int frame, input int old_range, input int new_range,
+                      input int old_test, input int new_test);
+    range_old[frame] = old_range;
+    range_new[frame] = new_range;
+    test_old[frame]  = old_test;
+    test_new[frame]  = new_test;
+  endtask
+
+  function automatic int decode(input logic b, input logic c, input logic d);
+    case ({b, c, d})
+      3'b000:  return 0;
+      3'b100:  return 1;
+      3'b110:  return 2;
+      3'b111:  return 3;
+      default: return -1;
+    endcase
+  endfunction
+
+  task automatic range_of(input int frame, output int range_used);
+    int seen;
+    if (range_seen[frame] < 0) begin
+      seen = decode(en_b, en_c, en_d);
+      if (range_old[frame] < 0)
+        fail($sformatf("frame %0d has no planned range", frame));
+      else if (seen != range_old[frame] && seen != range_new[frame])
+        fail($sformatf("frame %0d takes range code %b%b%b, asked %0d or %0d",
+                       frame, en_b, en_c, en_d, range_old[frame], range_new[frame]));
+      range_seen[frame] = (seen == range_old[frame]) ? range_old[frame] : range_new[frame];
+      if (range_old[frame] != range_new[frame])
+        if (seen == range_old[frame]) kept++; else taken++;
+    end
+    range_used = range_seen[frame];
+  endtask
+
+  task automatic test_of(input int frame, output int test_used);
+    if (test_seen[frame] < 0) begin
+      if (test_old[frame] < 0)
+        fail($sformatf("frame %0d has no planned mode", frame));
+      test_seen[frame] = (tp_lo === (test_old[frame] == 1)) ? test_old[frame] : test_new[frame];
+    end
+    test_used = test_seen[frame];
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Levels and readings
+  // --------------------------------------------------------------------------
+
+  // Checked in the middle of every half cycle. Before frame 0 of a run only
+  // valid is judged. Frame 0 runs before any request is taken, so its range
+  // and mode are not judged.
+  function automatic bit inside_phase(input int index, input longint position);
+    if (start_at[index] < stop_at[index])
+      return position >= start_at[index] && position < stop_at[index];
+    return position >= start_at[index] || position < stop_at[index];
+  endfunction
+
+  function automatic int owner(input int index, input int frame, input longint position);
+    if (start_at[index] > stop_at[index] && position < stop_at[index])
+      return frame - 1;
+    return frame;
+  endfunction
+
+  task automatic check_level(input int index, input int expected);
+    checks++;
+    if (outputs[index] !== expected[0])
+      fail($sformatf("%s is %b, expected %0d", label[index], outputs[index], expected));
+  endtask
+
+  task automatic check_reading(input int frame);
+    int  range_used, test_used;
+    real change, expected;
+    range_of(frame, range_used);
+    test_of(frame, test_used);
+    change   = OUTPUT_GAIN * (photo_current * window + test_used * UNIT * VREF) / feedback(range_used);
+    reads[frame]++;
+    checks++;
+    if (!dark_known) begin
+      dark       = out - change;
+      dark_known = 1'b1;
+      $display("dark level %0.4f V from frame %0d", dark, frame);
+      if (dark < OUT_LOW || dark + OUTPUT_GAIN * FULL_SCALE > OUT_HIGH)
+        fail($sformatf("dark level %0.4f V leaves no room for full scale in %0.2f to %0.2f V",
+                       dark, OUT_LOW, OUT_HIGH));
+      return;
+    end
+    expected = dark + change;
+    if (frame == 1 && reads[frame] == 1)
+      $display("first reading under valid %0.4f V, expected %0.4f V", out, expected);
+    if (out - expected > worst)
+      worst = out - expected;
+    if (expected - out > worst)
+      worst = expected - out;
+    if (out - expected > RELATIVE_TOL * change + ABSOLUTE_TOL ||
+        expected - out > RELATIVE_TOL * change + ABSOLUTE_TOL)
+      fail($sformatf("frame %0d reads %0.4f V on range %0d, mode %0d, expected %0.4f V",
+                     frame, out, range_used, test_used, expected));
+  endtask
+
+  task automatic check_half();
+    longint elapsed, position;
+    int     frame, half, range_used, test_used, code;
+
+    if (!running) begin
+      checks++;
+      if (valid !== 1'b0)
+        fail($sformatf("valid is %b before the first frame", valid));
+      return;
+    end
+
+    elapsed  = now() - origin;
+    frame    = elapsed / FRAME;
+    position = elapsed % FRAME;
+    half     = position / HALF;
+
+    for (int index = 0; index < PHASES; index++) begin
+      int wanted, belongs;
+      wanted  = inside_phase(index, position);
+      belongs = owner(index, frame, position);
+      if (index == VALID)
+        wanted = wanted && belongs >= 1;
+      if (index == TP_LO && wanted) begin
+        if (belongs < 1) continue;
+        test_of(belongs, test_used);
+        wanted = test_used;
+      end
+      check_level(index, wanted);
+    end
+
+    frame = position >= TAKE ? frame + 1 : frame;
+    if (frame >= 1) begin
+      range_of(frame, range_used);
+      code = (range_used >= 1) | (range_used >= 2) << 1 | (range_used == 3) << 2;
+      check_level(EN_B, code[0]);
+      check_level(EN_C, code[1]);
+      check_level(EN_D, code[2]);
+    end
+
+    frame = elapsed / FRAME;
+    if (half == 27 && frame >= 1)
+      check_reading(frame);
+    if (half == 3 && frame >= 2)
+      check_reading(frame - 1);
+  endtask
+
+  always @(clk) begin
+    #(SETTLE);
+    check_half();
+  end
+
+  // --------------------------------------------------------------------------
+  // Edges
+  // --------------------------------------------------------------------------
+
+  // Every change must fall on a half-cycle boundary, and a range output may
+  // change only at the taking edge. A second change at one time is a glitch.
+  logic [OUTPUTS-1:0] previous;
+  longint             changed_at [OUTPUTS];
+
+  initial
+    for (int index = 0; index < OUTPUTS; index++)
+      changed_at[index] = -1;
+
+  always @(outputs) begin
+    longint position;
+    position = (now() - origin) % FRAME;
+    for (int index = 0; index < OUTPUTS; index++)
+      if (outputs[index] !== previous[index]) begin
+        if (running) begin
+          checks++;
+          if (position % HALF != 0)
+            fail($sformatf("%s moves %0d ps into a half cycle", label[index], position % HALF));
+          else if (index >= EN_B && position != TAKE)
+            fail($sformatf("%s moves at %0.3f us of the frame", label[index], position / 1.0e6));
+          if (changed_at[index] == now())
+            fail($sformatf("%s glitches", label[index]));
+        end
+        changed_at[index] = now();
+      end
+    previous = outputs;
+  end
+
+  // --------------------------------------------------------------------------
+  // Stimulus
+  // --------------------------------------------------------------------------
+
+  task automatic wait_until(input int frame, input longint position);
+    longint target;
+    target = origin + frame * FRAME + position;
+    if (target > now())
+      #(target - now());
+  endtask
+
+  // The reset leaves through a two-stage synchroniser, so frame 0 begins on
+  // the third rising edge after the release.
+  task automatic release_reset();
+    rst_n = 1'b1;
+    repeat (3) @(posedge clk);
+    origin  = now();
+    running = 1'b1;
+  endtask
+
+  task automatic assert_reset();
+    rst_n   = 1'b0;
+    running = 1'b0;
+    #1;
+    checks++;
+    if (valid !== 1'b0)
+      fail("valid stays high in reset");
+  endtask
+
+  task automatic clean_request(input int frame, input int new_range, input int new_test);
+    wait_until(frame, 1_000_000);
+    plan(frame + 1, new_range, new_range, new_test, new_test);
+    wait_until(frame, 1_500_000);
+    range   = new_range;
+    test_en = new_test;
+  endtask
+
+  task automatic quiet_frame(input int frame);
+    wait_until(frame, 1_000_000);
+    plan(frame + 1, range, range, test_en, test_en);
+  endtask
+
+  // The three pins move one at a time, the first at offset from the taking
+  // edge, all within less than a clock period, as the bits of one bus would.
+  task automatic skewed_request(input int frame, input int new_range, input int new_test,
+                                input longint offset, input longint skew, input longint test_delay,
+                                input bit high_first);
+    longint times [3];
+    int     order [3];
+    wait_until(frame, 1_000_000);
+    plan(frame + 1, range, new_range, test_en, new_test);
+    times[0] = TAKE + offset;
+    times[1] = TAKE + offset + skew;
+    times[2] = TAKE + offset + test_delay;
+    for (int step = 0; step < 3; step++) begin
+      int first;
+      first = 0;
+      for (int pin = 1; pin < 3; pin++)
+        if (times[pin] < times[first])
+          first = pin;
+      wait_until(frame, times[first]);
+      case (first)
+        0: if (high_first) range[1] = new_range[1]; else range[0] = new_range[0];
+        1: if (high_first) range[0] = new_range[0]; else range[1] = new_range[1];
+        2: test_en = new_test;
+      endcase
+      times[first] = 64'h7fff_ffff_ffff_ffff;
+    end
+  endtask
+
+  task automatic close_run(input int frames);
+    for (int frame = 1; frame < frames; frame++)
+      if (reads[frame] != 2)
+        fail($sformatf("frame %0d was read %0d times, not twice", frame, reads[frame]));
+  endtask
+
+  // Every ordered pair of ranges follows once.
+  int tour [13] = '{0, 1, 2, 3, 0, 2, 1, 3, 2, 0, 3, 1, 0};
+
+  initial begin
+    int frame;
+
+    rst_n = 1'b0;
+    clear_plan();
+    previous = outputs;
+
+    // Dark run: range change every frame, test frames alternate
+    #(1_010_000);
+    release_reset();
+    quiet_frame(0);
+    for (frame = 1; frame < 13; frame++)
+      clean_request(frame, tour[frame], frame % 2);
+    quiet_frame(13);
+
+    // Reset inside the window, pins moving while it is held
+    wait_until(14, 2_100_000);
+    assert_reset();
+    close_run(14);
+    photo_current = LIGHT;
+    #(170_000) range = 2'd3; test_en = 1'b1;
+    #(230_000) range = 2'd2;
+    #(310_000) range = 2'd1; test_en = 1'b0;
+    #(520_000);
+    clear_plan();
+
+    // Lit run: first reading under valid on range 1, then two tours
+    release_reset();
+    quiet_frame(0);
+    frame = 1;
+    for (int pass = 0; pass < 2; pass++)
+      for (int step = 1; step < 13; step++) begin
+        clean_request(frame, tour[step], (step + pass) % 2);
+        frame++;
+      end
+
+    // Skewed requests near the taking edge, each followed by a quiet frame
+    for (int trial = 0; trial < 48; trial++) begin
+      int     new_range;
+      longint offset, skew, test_delay;
+      if (trial == 24) begin
+        clean_request(frame, 1, test_en);
+        frame++;
+      end
+      new_range  = trial < 24 ? (range == 0 ? 3 : 0) : (range == 1 ? 2 : 1);
+      offset     = -1_250_000 + (trial % 24) * 62_500;
+      skew       = 10_000 + (trial % 5) * 57_500;
+      test_delay = (trial % 3 == 0) ? -skew / 2 : (trial % 3 == 1) ? skew / 2 : skew + 3_000;
+      skewed_request(frame, new_range, !test_en, offset, skew, test_delay, trial % 2);
+      quiet_frame(frame + 1);
+      frame += 2;
+    end
+
+    quiet_frame(frame);
+    wait_until(frame + 1, 1_000_000);
+    close_run(frame + 1);
+    finish_run();
+  end
+
+  // --------------------------------------------------------------------------
+  // End of run
+  // --------------------------------------------------------------------------
+
+  localparam longint LIMIT = 2_000_000_000;
+
+  task automatic finish_run();
+    $display("skewed requests kept %0d, taken %0d", kept, taken);
+    $display("largest reading error %0.2f mV", 1.0e3 * worst);
+    $display("%0d checks", checks);
+    $display("failures = %0d", failures);
+    $finish(0);
+  endtask
+
+  initial begin
+    #(LIMIT);
+    fail("the run did not reach its end");
+    finish_run();
+  end
+
+endmodule
