@@ -49,22 +49,22 @@ The other blocks are simulated as schematics with estimated wire loads.
 
 The pins of the channel are listed in the following table.
 
-=============  ========  ================  ==========================================
-Pin            Kind      Range             Use
-=============  ========  ================  ==========================================
-``vdda``       supply    3.0 to 3.6 V      analog supply
-``vddd``       supply    1.08 to 1.32 V    sequencer and level-shifter inputs
-``vss``        ground    0 V               substrate ground
-``det``        analog    ``vref``          photodiode cathode
-``vref``       analog    1.0 V             detector bias and test-step level
-``ibias``      analog    5 uA              bias current, sunk from a source at vdda
-``out``        analog    0.58 to 2.48 V    held output into 2 pF
-``clk``        logic     4 MHz             frame clock, both edges used
-``rst_n``      logic     active low        asynchronous reset of the sequencer
-``range[1:0]`` logic     0 to 3            1, 2, 4 or 8 pF from the next frame
-``test_en``    logic     active high       test frames from the next frame
-``valid``      logic     active high       ``out`` is held and settled
-=============  ========  ================  ==========================================
+==============  ========  ================  ==========================================
+Pin             Kind      Range             Use
+==============  ========  ================  ==========================================
+``vdda``        supply    3.0 to 3.6 V      analog supply
+``vddd``        supply    1.08 to 1.32 V    sequencer and level-shifter inputs
+``vss``         ground    0 V               substrate ground
+``det``         analog    ``vref``          photodiode cathode
+``vref``        analog    1.0 V             detector bias and test-step level
+``ibias``       analog    5 uA              bias current, sunk from a source at vdda
+``out``         analog    0.58 to 2.48 V    held output into 2 pF
+``clk``         logic     4 MHz             frame clock, both edges used
+``rst_n``       logic     active low        asynchronous reset of the sequencer
+``range[1:0]``  logic     0 to 3            1, 2, 4 or 8 pF from the next frame
+``test_en``     logic     active high       test frames from the next frame
+``valid``       logic     active high       ``out`` is held and settled
+==============  ========  ================  ==========================================
 
 ``vref`` carries the photocurrent while ``det`` is held, up to 6 uA, and the
 recharge of ``fb`` in every frame: about 15 uA at its start, decaying over
@@ -182,6 +182,7 @@ gain ratio 4:1, 3 sigma of 30 samples           -1 to 1       0.34              
 gain ratio 8:1, 3 sigma of 30 samples           -1 to 1       0.34                                               %
 input-referred noise, 27 and 95 C, estimate     <= 1200       663 and 737                                        e-
 power at 3.3 V, 27 C                            <= 1.0        0.738                                              mW
+model against circuit, full-scale ``out``       <= 10         2.99             3.65             4.11             mV
 ==============================================  ============  ===============  ===============  ===============  ====
 
 The noise estimate at 27 C is made of the following terms, from the
@@ -211,7 +212,82 @@ the extracted open-loop gain (row ``core_gain``, 72.5 to 73.2 dB over the three 
 
 .. image:: integrator_core_layout.png
 
-7 Limitations
+7 Model
+-------
+
+``model/rssi_channel_model.sv`` is a real-number SystemVerilog model of the
+analog channel, driven by the phases of ``rtl/rssi_sequencer.sv`` in Icarus
+Verilog. The window opens when ``clamp_z`` falls and closes when ``sample``
+falls. The charge of the photocurrent over the window, plus Ct times
+``vref`` in a test frame and a seeded normal charge of the input noise, is
+held at ``out`` as
+
+.. code-block:: text
+
+   out = dark_level + path_gain * Q / (Cf * (1 + (1 + Cin/Cf) / amp_gain))
+
+clipped to ``out_low`` and ``out_high``, where Cf is the unit capacitance
+times the units of the groups that the range selects.
+
+The ``model`` bench fits the parameters at each corner from its own runs of
+the blocks, with the core extracted: the amplifier's DC gain from
+``amp_gain``, the capacitance of each range and of the test unit from a
+small-signal run at 10 kHz, and the dark level and the output-path gain from
+a dark and a half-scale frame of a phase-driven channel run on range 0. The
+noise is the ``noise`` bench's estimate, which runs on the typical process
+only (section 9). The model is then compared with the same transistor run on
+the full-scale frame that follows. The following table gives the fitted
+parameters of the CI run (2026-12-20) and the model's distance from the
+transistors (row ``model_agreement``, at most 10 mV).
+
+=================================  ===========  ===========  ===========
+Parameter                          typical      slow         fast
+=================================  ===========  ===========  ===========
+``amp_gain`` (V/V)                 4453         4576         4211
+``units_a`` (MIM units)            2.008        2.006        2.009
+``units_b``                        2.007        2.006        2.008
+``units_c``                        4.015        4.013        4.018
+``units_d``                        8.036        8.031        8.042
+``units_test``                     1.003        1.003        1.004
+``unit_cap`` (pF)                  0.4998       0.5495       0.4501
+``input_cap`` (pF)                 1.5          1.5          1.5
+``dark_level`` (V)                 0.7127       0.8327       0.5803
+``path_gain``                      0.9895       0.9900       0.9878
+``out_low``, ``out_high`` (V)      0.58, 2.48   0.58, 2.48   0.58, 2.48
+``noise_electrons`` (e-)           663          695          737
+full-scale ``out``, model (V)      2.1909       2.1788       2.2178
+full-scale ``out``, circuit (V)    2.1939       2.1825       2.2219
+``error_mv`` (mV)                  2.99         3.65         4.11
+=================================  ===========  ===========  ===========
+
+The sweeps run the model with these parameters over 64 levels and from
+20 nA to twice full scale on every range and at every corner
+(``make sweeps``, ``scripts/sweeps.py``). Below its clip the model is linear,
+so its INL is its seeded noise, 0.003 to 0.025 % of full scale.
+
+.. image:: model_transfer.png
+
+.. image:: model_inl.png
+
+8 Sequencer
+-----------
+
+``rtl/rssi_sequencer.sv`` is synthesised and routed by the kit's stock
+OpenROAD flow (``make flow``, ``flow/run_flow.py``) and timed at the kit's
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5 % derate
+at the 4 MHz clock, both edges used. The flow ends with no violation, and
+the worst slack is +0.320 ns at the slow and +0.101 ns at the fast
+library, both set by hold. The phase outputs are held to 25 ns after their
+clock edge, so the 2 us window moves by at most 1.25 %. The testbench
+``tb/sequencer_bench.sv`` checks every phase edge against the frame table,
+``valid`` after reset, the first reading under ``valid`` through the model,
+a range change every frame, test frames and skewed range and test requests
+near the taking edge (row ``logic_bench``, 0 failures), and
+``tb/sequencer_reset.sv`` checks every output for unknown values at every
+clock edge after a reset with unknown and toggling inputs (row
+``logic_reset``, 0 unknown outputs).
+
+9 Limitations
 -------------
 
 The photodiode bias holds within the specified 2 mV in the dark (0.06 to
@@ -233,7 +309,12 @@ frame reads within 0.6 mV of normal (design notes, section 7.3).
 
 The reset is asynchronous and meant for power-up and test (section 3).
 
-The real-number model, the sequencer's own bench, reset test and flow are
-not built yet. A slip that ties the PMOS cascode gate of the amplifier to
+The ``noise`` bench stops with "Timestep too small" on the fast process
+(27 and 95 C) and on the slow process at 95 C, so the noise estimate exists
+for the typical process only, where the specification asks for it. The
+model takes 695 e- (slow process, 27 C) and 737 e- (typical process, 95 C)
+for the slow and fast corners.
+
+A slip that ties the PMOS cascode gate of the amplifier to
 ``vbp`` leaves the gain at 66 dB and is caught by the headroom row, not by
 the gain row.

@@ -455,3 +455,39 @@ the runs of 2026-12-20 on the commit that adds the crossed corners.
    LVS counts each bend of an ``rhigh`` as 1.18 um of length and the model
    as 0.68 um, so the legs are cut for the mean, which leaves both within
    1 % of the schematic.
+
+9 Model and sequencer
+---------------------
+
+9.1 Noise bench off the typical process
+   The ``noise`` bench stops with "Timestep too small" in its transient
+   part on the fast corner at 27 and 95 C (at 0.63 and 0.88 us, on ``det``
+   and ``vref``), and on the slow process at 95 C (``signoff sim ... noise
+   --corner fast``, 2026-12-20). A scratch copy of the bench without the
+   two 1 GH inductors, which give the gate and ``det`` their DC path in the
+   integration state for ``.noise``, runs its transient at the fast corner
+   at 27 C,
+   so the inductors are the cause; with the default integration method or a
+   2 ns step limit it still stopped. No fix was made. The noise rows are
+   specified at the typical corner, where the bench runs, so no row misses,
+   but the model bench takes the slow and fast corners' noise from the
+   nearest runs that work: 695 e- (slow process, 27 C) and 737 e- (typical
+   process, 95 C). The item stays in ``signoff/pending``.
+
+9.2 Test step against the small-signal capacitances
+   The model bench's small-signal run gives the test unit as 0.4997 of
+   group A, yet ``test_mode`` reads the step 0.7 to 1.5 % above
+   ``vref`` times Ct over Cf. The excess comes with the switching of the
+   test plate and was not split further. The model uses the small-signal
+   ratio, so a test frame in the model reads about 1 % below the
+   transistors. ``model_agreement`` compares photocurrent frames only.
+
+9.3 Sweeps
+   ``make sweeps`` (2026-12-20) ran the model bench at the three corners and
+   then the model with each corner's fit: 64 levels on every range, INL 0.003
+   to 0.025 % of full scale, which is the model's seeded noise, and full-scale
+   changes of 1.479 V (typical), 1.347 V (slow) and 1.638 V (fast) against
+   1.481 to 1.485, 1.350 to 1.353 and 1.642 to 1.646 V in the transistors'
+   ``linearity`` runs. The dynamic-range sweep runs from 20 nA to twice full
+   scale, where the model clips at ``out_high``. The model does not fold
+   back above four times full scale as the transistors do (section 7.3).

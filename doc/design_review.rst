@@ -167,8 +167,10 @@ entered here with what the first transistor cut showed.
      - medium
      - The range and test requests are taken only when the last two
        synchronised samples agree, otherwise the old range is kept.
-     - In the RTL. The sequencer bench that drives skewed bits is not built
-       yet and is on the pending list.
+     - ``sequencer_bench``: 48 requests changed with the bits 10 to 240 ns
+       apart, from 1.25 us before to 0.19 us after the taking edge; 31 kept
+       the old range, 17 took the new, none took a third (row
+       ``logic_bench``, 0 failures).
 
 3 Review of the first cut
 -------------------------

@@ -11,9 +11,10 @@ and the 4 pF coupling capacitor sit on an internal node `fb` that `dsw` joins
 to `det` only for the window, so the reset of the integrator never pulls on
 the photodiode. A charge-injection test mode steps 0.5 pF by `vref` into
 `det`, so that the gain of every range can be checked without light. A
-SystemVerilog sequencer makes every phase from the 4 MHz clock. The
-integrator core is drawn, and every bench that runs it simulates its
-extracted netlist.
+SystemVerilog sequencer makes every phase from the 4 MHz clock, and a
+real-number SystemVerilog model of the channel, fitted to the transistors at
+each corner, runs with it. The integrator core is drawn, and every bench
+that runs it simulates its extracted netlist.
 
 ```
                  vref            vref/vss
@@ -69,8 +70,12 @@ the drawn core off alone: DRC clean, LVS match and `core_gain` 72.49 to
 | noise_stretch, 27 C, estimate (e-) | at most 800 | 663 | 663 | 27 C | met, core extracted |
 | power, 3.3 V, 27 C (mW) | at most 1.0 | 0.738 | 0.738 | typical | met, core extracted |
 | core_area, reported only (um²) | none | 43,388 | 43,388 | | drawn core |
-| model_agreement (mV) | at most 10 | | | | pending, no model yet |
-| logic_bench, logic_reset, logic_route, logic_slack_slow, logic_slack_fast | | | | | pending, not built yet |
+| model_agreement, model against transistors at full scale (mV) | at most 10 | 2.99 | 4.11 | fast | met, core extracted |
+| logic_bench, failures of the sequencer testbench | 0 | 0 | 0 | | met, Icarus |
+| logic_reset, unknown outputs after reset | 0 | 0 | 0 | | met, Icarus |
+| logic_route, violations after the OpenROAD flow | 0 | 0 | 0 | | met |
+| logic_slack_slow, worst of setup and hold, 5 % derate (ns) | at least 0 | +0.320 | +0.320 | hold | met, kit's slow library |
+| logic_slack_fast, worst of setup and hold, 5 % derate (ns) | at least 0 | +0.101 | +0.101 | hold | met, kit's fast library |
 | detector_hold_ranges, own row, every range (mV) | at most 2 | 0.99 | 1.14 | fast, range 3 | met, core extracted |
 | detector_bias, own row, dark and full scale, ranges 0 and 3 (mV) | at most 2 | 1.99 | 6.16 | fast, range 3 | missed, pending |
 | detector_bias_mismatch, own row, range 3, 30 samples (mV) | at most 2 | 5.82 | 6.09 | typical | missed, pending |
@@ -91,17 +96,19 @@ recorded attempts are in the design notes, section 6.1, and the rows stay in
 `signoff/pending` with their best figures. The noise figure is an estimate
 from `.noise` plus the kT/C of every reset and hold capacitor, because
 ngspice has no periodic noise analysis and its devices are silent in
-transient. The planted fault `cascode_bias` is not caught by the gain row and
-is caught by the headroom row (`cascode_headroom`); the planted layout fault
-`layout_group` is caught by LVS of the drawn core. `signoff/pending` lists
-every miss, with every part not built yet, and CI prints that list. The
+transient. Of the planted faults, `cascode_bias` is not caught by the gain
+row and is caught by the headroom row (`cascode_headroom`), `bank_units` is
+caught by the test step, `late_sample` by the sequencer's testbench, and the
+layout fault `layout_group` by LVS of the drawn core. `signoff/pending`
+lists every miss, and CI prints that list. The
 datasheet is `doc/datasheet.rst`, the design notes are
 `doc/design_notes.rst` and the review table is `doc/design_review.rst`.
 
 ## Use
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with
-XSPICE and `d_cosim`, Icarus Verilog, KLayout, Magic, Netgen, GNU make, and
+XSPICE and `d_cosim`, Icarus Verilog, KLayout, Magic, Netgen, Yosys,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make, and
 `signoff`, the project's sign-off command. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending`.
@@ -118,8 +125,11 @@ each configuration in `signoff/`):
 
 `.ci/run` installs the Debian packages it needs, runs the second command
 and prints `signoff/pending`. `make layout` draws the core into
-`build/gds/integrator_core.gds`, and `make records` runs the recorded runs,
-which CI does not run, into `build/records/`.
+`build/gds/integrator_core.gds`, `make logic` runs the sequencer's
+testbenches, `make flow` takes the sequencer through the OpenROAD flow
+(`$FLOW_HOME`), and `make figures` redraws the frame timing. `make records`
+runs the recorded runs and `make sweeps` the model's sweeps, which CI does
+not run, into `build/records/` and `build/sweeps/`.
 
 ## Layout of the project
 
@@ -127,8 +137,11 @@ which CI does not run, into `build/records/`.
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the channel top `rssi_channel` |
 | `rtl/` | the sequencer and its `d_cosim` wrapper |
+| `model/` | the real-number model of the channel and its Icarus tops |
+| `tb/` | the sequencer's testbench and reset test |
+| `flow/` | the OpenROAD flow of the sequencer: configuration, constraints, script |
 | `benches/` | ngspice decks, one a bench, and their shared stimuli |
-| `layout/` | the layout script of the integrator core and its picture |
+| `layout/` | the layout script of the integrator core |
 | `rssi/` | measurement code that the benches' post scripts run |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `records/` | configurations of the recorded runs, off the sign-off corners |
