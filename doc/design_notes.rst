@@ -466,9 +466,8 @@ the runs of 2026-12-20 on the commit that adds the crossed corners.
    --corner fast``, 2026-12-20). A scratch copy of the bench without the
    two 1 GH inductors, which give the gate and ``det`` their DC path in the
    integration state for ``.noise``, runs its transient at the fast corner
-   at 27 C,
-   so the inductors are the cause; with the default integration method or a
-   2 ns step limit it still stopped. No fix was made. The noise rows are
+   at 27 C, so the inductors are the cause. With the default integration
+   method or a 2 ns step limit it still stopped. No fix was made. The noise rows are
    specified at the typical corner, where the bench runs, so no row misses,
    but the model bench takes the slow and fast corners' noise from the
    nearest runs that work: 695 e- (slow process, 27 C) and 737 e- (typical
