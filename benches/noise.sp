@@ -60,9 +60,15 @@ Xout   z out vbp vdda 0  output_buffer
 .nodeset v(z)=0
 
 * Gate and det have no DC path in the integration state; these hold the
-* reset operating point, open above a few hertz and in the transient.
-Lgate  amp_in o    1g
-Ldet   det    vref 1g
+* reset operating point, open above a few hertz. The transient opens their
+* switches, because a 1 GH inductor left in it stopped the run at the fast
+* corner and its stored current moved the residues.
+Lgate  amp_in gate_dc 1g
+Ldet   det    det_dc  1g
+Sgate  gate_dc o      dc_path 0 dc_switch
+Sdet   det_dc  vref   dc_path 0 dc_switch
+Vdcp   dc_path 0 DC 1 PULSE(0 0 0 1n 1n 1 2)
+.model dc_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
 * the corner's MIM unit in pF
 Vunit  unit_pf 0 {1e12 * mim_unit}

@@ -460,18 +460,20 @@ the runs of 2026-12-20 on the commit that adds the crossed corners.
 ---------------------
 
 9.1 Noise bench off the typical process
-   The ``noise`` bench stops with "Timestep too small" in its transient
+   The ``noise`` bench stopped with "Timestep too small" in its transient
    part on the fast corner at 27 and 95 C (at 0.63 and 0.88 us, on ``det``
-   and ``vref``), and on the slow process at 95 C (``signoff sim ... noise
-   --corner fast``, 2026-12-20). A scratch copy of the bench without the
-   two 1 GH inductors, which give the gate and ``det`` their DC path in the
-   integration state for ``.noise``, runs its transient at the fast corner
-   at 27 C, so the inductors are the cause. With the default integration
-   method or a 2 ns step limit it still stopped. No fix was made. The noise rows are
-   specified at the typical corner, where the bench runs, so no row misses,
-   but the model bench takes the slow and fast corners' noise from the
-   nearest runs that work: 695 e- (slow process, 27 C) and 737 e- (typical
-   process, 95 C). The item stays in ``signoff/pending``.
+   and ``vref``) and on the slow process at 95 C (``signoff sim ... noise
+   --corner fast``, 2026-12-20). The two 1 GH inductors that give the gate
+   and ``det`` their DC path in the integration state for ``.noise`` were the
+   cause: a scratch copy without them ran, and with the default integration
+   method or a 2 ns step limit it still stopped. Their stored current had
+   also moved the residue terms at the typical corner (``auto_zero`` 45 e-,
+   ``reference`` 31 e- at 27 C). Each inductor now reaches its node through
+   a bench switch that is closed for the operating point of ``.noise`` and
+   open in the transient. The bench runs at every corner, and at the typical
+   corner the auto-zero and reference terms fell to 10 and 6 e-, the total
+   from 663 to 661 e- at 27 C and from 737 to 736 e- at 95 C. The model bench
+   takes 661, 614 (slow, -40 C) and 701 e- (fast, 95 C).
 
 9.2 Test step against the small-signal capacitances
    The model bench's small-signal run gives the test unit as 0.4997 of

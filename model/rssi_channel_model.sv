@@ -21,7 +21,7 @@ module rssi_channel_model #(
   parameter real path_gain       = 0.989,
   parameter real out_low         = 0.58,      // V
   parameter real out_high        = 2.48,      // V
-  parameter real noise_electrons = 663.0,     // rms, input-referred
+  parameter real noise_electrons = 661.0,     // rms, input-referred
   parameter int  seed            = 1
 ) (
   input  real  photo_current,

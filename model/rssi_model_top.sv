@@ -19,7 +19,7 @@ module rssi_model_top #(
   parameter real path_gain       = 0.989,
   parameter real out_low         = 0.58,
   parameter real out_high        = 2.48,
-  parameter real noise_electrons = 663.0,
+  parameter real noise_electrons = 661.0,
   parameter int  seed            = 1,
   parameter real full_scale      = 0.75e-6,   // A
   parameter int  range_index     = 0,

@@ -32,11 +32,9 @@ INPUT_CAP   = 1.5e-12      # photodiode and test unit on det
 OUT_LOW     = 0.58
 OUT_HIGH    = 2.48
 
-# Fixed from the noise bench's estimates rather than run here: 663 e- at
-# the typical corner, 695 e- on the slow process at 27 C for the slow corner,
-# and 737 e- on the typical process at 95 C for the fast corner, where the
-# bench's transient stops on the fast process.
-NOISE_ELECTRONS = {"typical": 663.0, "slow": 695.0, "fast": 737.0}
+# Fixed from the noise bench's estimates at each corner rather than run
+# here, because .noise and its three transients take longer than the rest.
+NOISE_ELECTRONS = {"typical": 661.0, "slow": 614.0, "fast": 701.0}
 
 # windows that differ from 2 us by more than this are a misread edge
 WINDOW_TOLERANCE = 20e-9
