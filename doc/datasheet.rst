@@ -180,13 +180,13 @@ PMOS source margin at the top of ``o``          >= 0          125              1
 gain ratio 2:1, 3 sigma of 30 samples           -1 to 1       0.24                                               %
 gain ratio 4:1, 3 sigma of 30 samples           -1 to 1       0.34                                               %
 gain ratio 8:1, 3 sigma of 30 samples           -1 to 1       0.34                                               %
-input-referred noise, 27 and 95 C, estimate     <= 1200       663 and 737                                        e-
+input-referred noise, 27 and 95 C, estimate     <= 1200       661 and 736                                        e-
 power at 3.3 V, 27 C                            <= 1.0        0.738                                              mW
-model against circuit, full-scale ``out``       <= 10         2.99             3.65             4.11             mV
+model against circuit, full-scale ``out``       <= 10         2.99             3.62             4.10             mV
 ==============================================  ============  ===============  ===============  ===============  ====
 
 The noise estimate at 27 C is made of the following terms, from the
-``noise`` bench: the double-sampled amplifier and coupling noise 406 e-, the output follower 435 e-, the ``x`` and ``z`` clamps 203 and 205 e-, the auto-zero residue 45 e-, the reference 31 e- and the test plate 9 e-, 663 e- in all (737 e- at 95 C). The output follower's term is integrated from
+``noise`` bench: the double-sampled amplifier and coupling noise 406 e-, the output follower 435 e-, the ``x`` and ``z`` clamps 203 and 205 e-, the auto-zero residue 10 e-, the reference 6 e- and the test plate 2 e-, 661 e- in all (736 e- at 95 C). The output follower's term is integrated from
 160 Hz, because a reading is referred to a dark level taken at most 1 ms
 earlier. The ``x`` clamp's kT/C is sampled out by the later ``z`` clamp, but
 it is kept in the estimate as an upper bound.
@@ -234,8 +234,8 @@ the blocks, with the core extracted: the amplifier's DC gain from
 ``amp_gain``, the capacitance of each range and of the test unit from a
 small-signal run at 10 kHz, and the dark level and the output-path gain from
 a dark and a half-scale frame of a phase-driven channel run on range 0. The
-noise is the ``noise`` bench's estimate, which runs on the typical process
-only (section 9). The model is then compared with the same transistor run on
+noise is the ``noise`` bench's estimate at the corner (27 C at the typical
+corner), taken as a fixed value. The model is then compared with the same transistor run on
 the full-scale frame that follows. The following table gives the fitted
 parameters of the CI run (2026-12-20) and the model's distance from the
 transistors (row ``model_agreement``, at most 10 mV).
@@ -254,10 +254,10 @@ Parameter                          typical      slow         fast
 ``dark_level`` (V)                 0.7127       0.8327       0.5803
 ``path_gain``                      0.9895       0.9900       0.9878
 ``out_low``, ``out_high`` (V)      0.58, 2.48   0.58, 2.48   0.58, 2.48
-``noise_electrons`` (e-)           663          695          737
+``noise_electrons`` (e-)           661          614          701
 full-scale ``out``, model (V)      2.1909       2.1788       2.2178
 full-scale ``out``, circuit (V)    2.1939       2.1825       2.2219
-``error_mv`` (mV)                  2.99         3.65         4.11
+``error_mv`` (mV)                  2.99         3.62         4.10
 =================================  ===========  ===========  ===========
 
 The sweeps run the model with these parameters over 64 levels and from
@@ -308,12 +308,6 @@ flag; at the next reset ``o`` peaks about 0.33 V above ``vdda``. The next
 frame reads within 0.6 mV of normal (design notes, section 7.3).
 
 The reset is asynchronous and meant for power-up and test (section 3).
-
-The ``noise`` bench stops with "Timestep too small" on the fast process
-(27 and 95 C) and on the slow process at 95 C, so the noise estimate exists
-for the typical process only, where the specification asks for it. The
-model takes 695 e- (slow process, 27 C) and 737 e- (typical process, 95 C)
-for the slow and fast corners.
 
 A slip that ties the PMOS cascode gate of the amplifier to
 ``vbp`` leaves the gain at 66 dB and is caught by the headroom row, not by

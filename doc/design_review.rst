@@ -246,7 +246,7 @@ extracted and the other blocks as schematics, unless noted.
      - low
      - The ``x`` clamp opens with the reference switch and the ``z`` clamp
        250 ns later. Cause in the design notes, 6.8.
-     - ``noise`` prints every term: ``auto_zero`` 45 e- at 27 C and 31 e- at 95 C (83 and 621 e- before); total 663 and 737 e-, met.
+     - ``noise`` prints every term: ``auto_zero`` 10 e- at 27 C and 26 e- at 95 C (83 and 621 e- before); total 661 and 736 e-, met.
    * - F10
      - The level shifter's slow edge turned the auto-zero dummies on before
        the switch opened.

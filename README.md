@@ -66,11 +66,11 @@ the drawn core off alone: DRC clean, LVS match and `core_gain` 72.49 to
 | ratio_2to1, 3 sigma of 30 samples (%) | -1 to 1 | | 0.24 | typical | met, core extracted |
 | ratio_4to1, 3 sigma of 30 samples (%) | -1 to 1 | | 0.34 | typical | met, core extracted |
 | ratio_8to1, 3 sigma of 30 samples (%) | -1 to 1 | | 0.34 | typical | met, core extracted |
-| noise, 1 pF, 27 and 95 C, estimate (e-) | at most 1200 | 663 | 737 | 95 C | met, core extracted |
-| noise_stretch, 27 C, estimate (e-) | at most 800 | 663 | 663 | 27 C | met, core extracted |
+| noise, 1 pF, 27 and 95 C, estimate (e-) | at most 1200 | 661 | 736 | 95 C | met, core extracted |
+| noise_stretch, 27 C, estimate (e-) | at most 800 | 661 | 661 | 27 C | met, core extracted |
 | power, 3.3 V, 27 C (mW) | at most 1.0 | 0.738 | 0.738 | typical | met, core extracted |
 | core_area, reported only (um²) | none | 43,388 | 43,388 | | drawn core |
-| model_agreement, model against transistors at full scale (mV) | at most 10 | 2.99 | 4.11 | fast | met, core extracted |
+| model_agreement, model against transistors at full scale (mV) | at most 10 | 2.99 | 4.10 | fast | met, core extracted |
 | logic_bench, failures of the sequencer testbench | 0 | 0 | 0 | | met, Icarus |
 | logic_reset, unknown outputs after reset | 0 | 0 | 0 | | met, Icarus |
 | logic_route, violations after the OpenROAD flow | 0 | 0 | 0 | | met |
