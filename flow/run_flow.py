@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from rssi.flow_reports import figures           # noqa: E402
-from rssi.spicedata import BenchDataError       # noqa: E402
+from rssi.spicedata import BenchDataError, report   # noqa: E402
 
 WORK = ROOT / "build" / "flow"
 RUN = Path("ihp-sg13g2") / "rssi_sequencer" / "base"
@@ -57,8 +57,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchDataError as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    report(main)
