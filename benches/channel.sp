@@ -35,7 +35,7 @@ Ipd    det 0 PWL(0 0 0.2u 0 0.21u {three_quarters}
 Vunit  unit_pf 0 {1e12 * mim_unit}
 Vgain  path_gain 0 {output_path_gain}
 
-Xdut   vdda vddd 0 det vref ibias out
+Xdut   vdda vddd 0 det vref ibias out over
 +      az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l
 +      rssi_channel
 

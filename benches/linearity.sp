@@ -42,7 +42,7 @@ Ipd    det 0 PWL(0 0
 +               32.00u {full_scale * 7 / 8} 32.01u {full_scale * 2 / 8}
 +               36.00u {full_scale * 2 / 8} 36.01u {full_scale * 5 / 8})
 
-Xdut   vdda vddd 0 det vref ibias out
+Xdut   vdda vddd 0 det vref ibias out over
 +      az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l
 +      rssi_channel
 

@@ -44,7 +44,7 @@ Ipd    det 0 PWL(0 0
 +               {first_frame + 7 * frame} {8 * full_scale}
 +               {first_frame + 7 * frame + 10n} {full_scale / 2})
 
-Xdut   vdda vddd 0 det vref ibias out
+Xdut   vdda vddd 0 det vref ibias out over
 +      az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l
 +      rssi_channel
 

@@ -26,3 +26,6 @@ Rsam   sample_s  sample_l  50
 Rdsw   dsw_s     dsw_l     50
 Rsht   short_s   short_l   50
 Rpre   pre_s     pre_l     50
+
+* the guard's flag into the sequencer's input
+Cover  over      0 2f

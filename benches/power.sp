@@ -24,7 +24,7 @@ Rten   test_en_s test_en 50
 * the photocurrent starts after the operating point, while det is held
 Ipd    det 0 PWL(0 0 0.2u 0 0.21u 0.5625u)
 
-Xdut   vdda vddd 0 det vref ibias out
+Xdut   vdda vddd 0 det vref ibias out over
 +      az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l
 +      rssi_channel
 

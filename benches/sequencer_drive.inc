@@ -42,3 +42,6 @@ aseq_phases [seq_az_p seq_rst_p seq_tp_hi_p seq_tp_lo seq_clamp_p seq_clamp_z se
 +            dsw_l short_l pre_l en_b_l en_c_l en_d_l valid] seq_phases
 .model seq_phases dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
 + input_load=1f t_rise=1n t_fall=1n
+
+* the guard's flag into the sequencer's input
+Cover  over 0 2f

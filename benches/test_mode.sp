@@ -27,7 +27,7 @@ test_mode: charge-injection test step against a dark frame
 Venb   en_b_s  0 {vddd * (range_index >= 1)}
 Venc   en_c_s  0 {vddd * (range_index >= 2)}
 Vend   en_d_s  0 {vddd * (range_index >= 3)}
-Vtlo   tp_lo_s 0 PULSE(0 {vddd} 9.750u 2n 2n 1248n 12u)
+Vtlo   tp_lo_s 0 PULSE(0 {vddd} 9.750u 2n 2n 1748n 12u)
 Renb   en_b_s  en_b_l  50
 Renc   en_c_s  en_c_l  50
 Rend   en_d_s  en_d_l  50
@@ -39,7 +39,7 @@ Ipd    det 0 0
 Vunits cf_units 0 {2 * pow(2, range_index)}
 Vgain  path_gain 0 {output_path_gain}
 
-Xdut   vdda vddd 0 det vref ibias out
+Xdut   vdda vddd 0 det vref ibias out over
 +      az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l
 +      rssi_channel
 
@@ -48,6 +48,7 @@ Xdut   vdda vddd 0 det vref ibias out
 .control
 tran 2n 12.6u
 let half = v(vdda)[0] / 2
+let logic_half = v(vddd)[0] / 2
 
 * change of o over the dark and the test window
 meas tran t_open_dark WHEN v(xdut.clamp_z)=$&half FALL=2
@@ -58,12 +59,24 @@ meas tran o_open_dark FIND v(xdut.o) AT=$&t_open_dark
 meas tran o_close_dark FIND v(xdut.o) AT=$&t_close_dark
 meas tran o_open_test FIND v(xdut.o) AT=$&t_open_test
 meas tran o_close_test FIND v(xdut.o) AT=$&t_close_test
-meas tran t_plate WHEN v(xdut.tp_lo)=$&half RISE=1
+meas tran t_plate WHEN v(tp_lo_l)=$&logic_half RISE=1
 meas tran vref_at_step FIND v(vref) AT=$&t_plate
 let ideal = vref_at_step / v(cf_units)[0]
 let step = (o_close_test - o_open_test) - (o_close_dark - o_open_dark)
 let step_error_pct = 100 * (step / ideal - 1)
 print step_error_pct
+
+* det against vref through the test window, and after it through the
+* plate's return at the reset edge
+let deviation = v(det) - v(vref)
+meas tran dip_high MAX deviation FROM=$&t_open_test TO=$&t_close_test
+meas tran dip_low  MIN deviation FROM=$&t_open_test TO=$&t_close_test
+let test_det_dip_mv = 1000 * max(abs(dip_high), abs(dip_low))
+print test_det_dip_mv
+meas tran return_high MAX deviation FROM=$&t_close_test TO=12.6u
+meas tran return_low  MIN deviation FROM=$&t_close_test TO=12.6u
+let test_return_mv = 1000 * max(abs(return_high), abs(return_low))
+print test_return_mv
 
 * the same step at out, each held value 2 ns before valid would fall
 meas tran out_dark FIND v(out) AT=8.498u

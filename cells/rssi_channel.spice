@@ -6,13 +6,13 @@
 * The blocks below are listed cells, whose schematics the simulator is given
 * separately, so this file includes none of them.
 
-.subckt rssi_channel vdda vddd vss det vref ibias out
+.subckt rssi_channel vdda vddd vss det vref ibias out over
 + az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l
 
-Xdrv   vdda vddd vss
+Xdrv   vdda vddd vss vbp trip
 +      az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l
 +      az rst tp_hi tp_lo clamp clamp_z sample sample_n dsw short pre en_b en_b_n en_c en_c_n en_d en_d_n
-+      channel_drivers
++      arm  channel_drivers
 
 * analog path
 Xbias  ibias vbp vcp vcn vdda vss  bias_mirror
@@ -20,6 +20,7 @@ Xcore  det o vref amp_in az rst tp_hi tp_lo en_b en_b_n en_c en_c_n en_d en_d_n
 +      dsw short pre vcn vcp vbp vdda vss  integrator_core
 Xsh    o z clamp clamp_z sample sample_n vbp vdda vss  sample_hold
 Xout   z out vbp vdda vss  output_buffer
+Xgrd   det vref arm vbp trip over vdda vddd vss  overload_guard
 
 .ends rssi_channel
 
@@ -29,9 +30,10 @@ Xout   z out vbp vdda vss  output_buffer
 
 * One sg13g2 buffer and one level shifter for each phase, with the control
 * wiring to the switches.
-.subckt channel_drivers vdda vddd vss
+.subckt channel_drivers vdda vddd vss vbp trip
 + az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l
 + az rst tp_hi tp_lo clamp clamp_z sample sample_n dsw short pre en_b en_b_n en_c en_c_n en_d en_d_n
++ arm
 
 Xbaz   az_b      az_l      vddd vss  sg13g2_buf_1
 Xbrst  rst_b     rst_l     vddd vss  sg13g2_buf_1
@@ -49,12 +51,12 @@ Xbend  en_d_b    en_d_l    vddd vss  sg13g2_buf_1
 
 Xlaz   az_b      az      az_n      vdda vddd vss  level_shifter
 Xlrst  rst_b     rst     rst_n     vdda vddd vss  level_shifter
-Xlthi  tp_hi_b   tp_hi   tp_hi_n   vdda vddd vss  level_shifter
-Xltlo  tp_lo_b   tp_lo   tp_lo_n   vdda vddd vss  level_shifter
+Xlthi  tp_hi_b   tp_hi_ls  tp_hi_n   vdda vddd vss  level_shifter
+Xltlo  tp_lo_b   tp_lo_ls  tp_lo_n   vdda vddd vss  level_shifter
 Xlcl   clamp_b   clamp   clamp_n   vdda vddd vss  level_shifter
 Xlclz  clamp_z_b clamp_z clamp_z_n vdda vddd vss  level_shifter
 Xlsam  sample_b  sample  sample_n  vdda vddd vss  level_shifter
-Xldsw  dsw_b     dsw     dsw_n     vdda vddd vss  level_shifter
+Xldsw  dsw_b     dsw_ls    dsw_n     vdda vddd vss  level_shifter
 Xlsht  short_b   short   short_n   vdda vddd vss  level_shifter
 Xlpre  pre_b     pre     pre_n     vdda vddd vss  level_shifter
 Xlenb  en_b_b    en_b    en_b_n    vdda vddd vss  level_shifter
@@ -70,5 +72,49 @@ XWcl   clamp    vss  cparasitic c=10f
 XWclz  clamp_z  vss  cparasitic c=10f
 XWsam  sample   vss  cparasitic c=10f
 XWsamn sample_n vss  cparasitic c=10f
+XWthi  tp_hi    vss  cparasitic c=10f
+XWtlo  tp_lo    vss  cparasitic c=10f
+
+* dsw gate
+* A trip opens dsw, so the integrator holds o from the trip to the reset.
+XMdwa  dsw_m     dsw_n     vdda    vdda sg13_hv_pmos w=2u   l=0.4u
+XMdwb  dsw       trip      dsw_m   vdda sg13_hv_pmos w=2u   l=0.4u
+XMdwc  dsw       dsw_n     vss     vss  sg13_hv_nmos w=1u   l=0.45u
+XMdwd  dsw       trip      vss     vss  sg13_hv_nmos w=1u   l=0.45u
+
+* guard arm
+* The reference switch's gate rises through about 0.6 MOhm and conducts 24
+* to 36 ns after rst. arm falls through the same resistor onto about twice
+* that gate's load, so the guard lets go of det only once rst holds it.
+* Taken from rst itself, it left det unheld in between.
+XRarm  rst       arm_d     vss     rhigh w=0.5u l=200u
+XCarm  arm_d     vss       cap_cmim w=10u l=10u                      ; 0.15 pF
+XMarp  arm       arm_d     vdda    vdda sg13_hv_pmos w=2u   l=0.4u    ; threshold near vdda/2
+XMarn  arm       arm_d     vss     vss  sg13_hv_nmos w=0.5u l=0.45u
+
+* test plate pull-down
+* tp_lo is held at a mirror level instead of vdda, so the core's 1u/1u plate
+* switch sinks about 1 uA and the plate falls in about 0.5 us. A faster fall
+* dips det beyond what the loop holds, and at a bias level the switch's own
+* charge at turn-off is about a tenth of that at full gate drive.
+* The source stays on and is steered into a dummy diode between test
+* frames. Switched off, its drain swing kicked vbp by 0.7 mV, which the
+* amplifier and both followers share.
+XMtlu  tp_lo_u   vbp       vdda    vdda sg13_hv_pmos w=2u   l=2u   ; half a unit, 2.5 uA
+XMtls  tp_lo     tp_lo_n   tp_lo_u vdda sg13_hv_pmos w=1u   l=0.4u
+XMtlk  tp_lo_k   tp_lo_ls  tp_lo_u vdda sg13_hv_pmos w=1u   l=0.4u
+XMtld  tp_lo     tp_lo     vss     vss  sg13_hv_nmos w=2.5u l=1u   ; 2.5:1 onto the 1u/1u plate switch
+XMtlm  tp_lo_k   tp_lo_k   vss     vss  sg13_hv_nmos w=2.5u l=1u
+XMtlr  tp_lo     tp_lo_n   vss     vss  sg13_hv_nmos w=1u   l=0.45u
+
+* test plate return
+* tp_hi rises through XRth onto XCth, so the plate follows its gate back to
+* vref with at most about 3 uA instead of a 0.5 pC step onto det while only
+* rst holds it. The fall stays fast, because the switch must be off before
+* the window opens.
+XMthp  tp_hi_r   tp_hi_n   vdda    vdda sg13_hv_pmos w=1u   l=0.4u
+XRth   tp_hi_r   tp_hi     vss     rhigh w=0.5u l=400u               ; about 1.1 MOhm
+XCth   tp_hi     vss       cap_cmim w=18.2u l=18.2u                  ; 0.5 pF, 0.55 us
+XMthr  tp_hi     tp_hi_n   vss     vss  sg13_hv_nmos w=2u   l=0.45u
 
 .ends channel_drivers
