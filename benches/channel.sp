@@ -28,21 +28,21 @@ Rten   test_en_s test_en 50
 
 * currents change while det is held, after each frame's sample
 Ipd    det 0 PWL(0 0 0.2u 0 0.21u {three_quarters}
-+               8.76u {three_quarters} 8.77u 0.75u
-+               12.76u 0.75u 12.77u 0
-+               16.76u 0 16.77u {low_current})
++               9.76u {three_quarters} 9.77u 0.75u
++               13.76u 0.75u 13.77u 0
++               17.76u 0 17.77u {low_current})
 
 Vunit  unit_pf 0 {1e12 * mim_unit}
 Vgain  path_gain 0 {output_path_gain}
 
-Xdut   vdda vddd 0 det vref ibias out
-+      az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l
+Xdut   vdda vddd 0 det vref ibias out over
++      az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l sleep_l wake_l
 +      rssi_channel
 
 .nodeset v(xdut.z)=0
 
 .control
-tran 2n 21.4u
+tran 2n 22.4u
 set wr_singlescale
 set wr_vecnames
 wrdata frame.txt v(xdut.o) v(det) v(out) v(valid)
@@ -52,11 +52,12 @@ meas tran unit_pf_corner FIND v(unit_pf) AT=1u
 let cf = 2e-12 * unit_pf_corner
 let gain_out = v(path_gain)[0]
 
-* The sample's first falling edge is the reset state's own, ahead of frame 0.
+* The first two falling edges of the sample and the first of the z clamp
+* belong to the reset, ahead of frame 0.
 
 * frame 0 after reset, valid still low, read where valid would end
-meas tran t_open0  WHEN v(xdut.clamp_z)=$&half FALL=1
-meas tran t_close0 WHEN v(xdut.sample)=$&half FALL=2
+meas tran t_open0  WHEN v(xdut.clamp_z)=$&half FALL=2
+meas tran t_close0 WHEN v(xdut.sample)=$&half FALL=3
 let t_zero0 = t_open0 + 5n
 let t_read0 = t_close0 + 1.248u
 meas tran out_zero0 FIND v(out) AT=$&t_zero0
@@ -66,8 +67,8 @@ let frame0_out_error_pct = 100 * ((out_read0 - out_zero0) / (gain_out * ideal0) 
 print frame0_out_error_pct
 
 * first reading under valid, frame 1
-meas tran t_first_open  WHEN v(xdut.clamp_z)=$&half FALL=2
-meas tran t_first_close WHEN v(xdut.sample)=$&half FALL=3
+meas tran t_first_open  WHEN v(xdut.clamp_z)=$&half FALL=3
+meas tran t_first_close WHEN v(xdut.sample)=$&half FALL=4
 meas tran t_first_valid WHEN v(valid)=$&logic_half RISE=1
 meas tran t_first_end   WHEN v(valid)=$&logic_half FALL=1
 meas tran valid_before_first MAX v(valid) FROM=0 TO=$&t_first_close
@@ -82,8 +83,8 @@ let first_valid_after_sample_ns = 1e9 * (t_first_valid - t_first_close)
 print first_valid_after_sample_ns
 
 * charge gain over the window of frame 1
-meas tran t_open  WHEN v(xdut.clamp_z)=$&half FALL=2
-meas tran t_close WHEN v(xdut.sample)=$&half FALL=3
+meas tran t_open  WHEN v(xdut.clamp_z)=$&half FALL=3
+meas tran t_close WHEN v(xdut.sample)=$&half FALL=4
 meas tran o_open  FIND v(xdut.o) AT=$&t_open
 meas tran o_close FIND v(xdut.o) AT=$&t_close
 let ideal = 0.5625e-6 * (t_close - t_open) / cf
@@ -112,8 +113,8 @@ let charge_gain_out_error_pct = 100 * ((out_final - out_zero) / (gain_out * idea
 print charge_gain_out_error_pct
 
 * frame 4 at 20 nA against the dark frame 3, both read at the end of valid
-meas tran t_open4  WHEN v(xdut.clamp_z)=$&half FALL=5
-meas tran t_close4 WHEN v(xdut.sample)=$&half FALL=6
+meas tran t_open4  WHEN v(xdut.clamp_z)=$&half FALL=6
+meas tran t_close4 WHEN v(xdut.sample)=$&half FALL=7
 meas tran t_dark_end WHEN v(valid)=$&logic_half FALL=3
 meas tran t_low_end  WHEN v(valid)=$&logic_half FALL=4
 let t_dark_read = t_dark_end - 2n
@@ -125,8 +126,8 @@ let function_low_error_pct = 100 * ((out_low - out_dark) / (gain_out * ideal_low
 print function_low_error_pct
 
 * o at the full-scale sample, lowest x and z over the full-scale frame and its reset
-meas tran t_full_close WHEN v(xdut.sample)=$&half FALL=4
+meas tran t_full_close WHEN v(xdut.sample)=$&half FALL=5
 meas tran o_at_sample FIND v(xdut.o) AT=$&t_full_close
-meas tran x_low MIN v(xdut.xsh.x) FROM=8.76u TO=13u
-meas tran z_low MIN v(xdut.z) FROM=8.76u TO=13u
+meas tran x_low MIN v(xdut.xsh.x) FROM=9.76u TO=14u
+meas tran z_low MIN v(xdut.z) FROM=9.76u TO=14u
 .endc

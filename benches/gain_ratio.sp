@@ -27,8 +27,8 @@ Ipd   det 0 PWL(0 {three_quarters}
 +               8.0u {2 * three_quarters}  8.01u {4 * three_quarters}
 +               12.0u {4 * three_quarters} 12.01u {8 * three_quarters})
 
-Xdut  vdda vddd 0 det vref ibias out
-+     az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l
+Xdut  vdda vddd 0 det vref ibias out over
++     az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l sleep_l wake_l
 +     rssi_channel
 
 * h and z float while the sample gate and the z clamp are open

@@ -29,8 +29,8 @@ Rtlo  tp_lo_s tp_lo_l 50
 
 Ipd   det 0 PWL(0 0 4.0u 0 4.01u {full_scale * unit_scale})
 
-Xdut  vdda vddd 0 det vref ibias out
-+     az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l
+Xdut  vdda vddd 0 det vref ibias out over
++     az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l sleep_l wake_l
 +     rssi_channel
 
 * Replica of the amplifier's PMOS source at its own gate voltage, for the

@@ -7,13 +7,13 @@ level_shift: every switch-line shifter of the channel, both edges
 * Each shifter is driven by its own sg13g2_buf_1 and loads its own switch
 * line, as placed in channel_drivers. Range 3 and test frames are requested
 * from the start and both are dropped during frame 1, so the range lines rise
-* at the take of frame 0 (4.385 us) and fall at the take of frame 1
-* (8.385 us), and tp_lo pulses once in frame 1. The run stops after the clamp
+* at the take of frame 0 (5.385 us) and fall at the take of frame 1
+* (9.385 us), and tp_lo pulses once in frame 1. The run stops after the clamp
 * edge that follows the second take. The post script pairs every driver edge
 * with the flip of out and out_n.
 
 .param vddd = 1.2
-.param drop = 5u
+.param drop = 6u
 
 .include bench_env.inc
 .include clock_drive.inc
@@ -31,14 +31,14 @@ Rten   test_en_s test_en 50
 * dark
 Ipd    det 0 0
 
-Xdut   vdda vddd 0 det vref ibias out
-+      az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l
+Xdut   vdda vddd 0 det vref ibias out over
++      az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l sleep_l wake_l
 +      rssi_channel
 
 .nodeset v(xdut.xsh.h)=0.6 v(xdut.xsh.hs)=0.6 v(xdut.z)=0
 
 .control
-tran 0.5n 8.7u
+tran 0.5n 9.7u
 
 * driver, out and out_n of every switch line
 * out_n of sample and of the range lines leaves channel_drivers and so

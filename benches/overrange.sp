@@ -9,12 +9,13 @@ overrange: held output at 4 and 8 times full scale on range 3, and recovery
 * and 7 carry half of full scale, so frames 5 and 7 show the recovery against
 * frame 3. Each current changes at the start of its frame, while rst holds
 * det and dsw is open. valid first rises after frame 1, and the sample's
-* first falling edge is the reset state's own, ahead of frame 0.
+* first two falling edges and the z clamp's first one belong to the
+* reset, ahead of frame 0.
 
 .param vddd = 1.2
 .param full_scale = 6u
 .param frame = 4u
-.param first_frame = 0.76u
+.param first_frame = 1.76u
 
 .include bench_env.inc
 .include clock_drive.inc
@@ -44,14 +45,14 @@ Ipd    det 0 PWL(0 0
 +               {first_frame + 7 * frame} {8 * full_scale}
 +               {first_frame + 7 * frame + 10n} {full_scale / 2})
 
-Xdut   vdda vddd 0 det vref ibias out
-+      az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l
+Xdut   vdda vddd 0 det vref ibias out over
++      az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l sleep_l wake_l
 +      rssi_channel
 
 .nodeset v(xdut.xsh.h)=0.6 v(xdut.xsh.hs)=0.6 v(xdut.z)=0
 
 .control
-tran 2n 33.6u
+tran 2n 34.6u
 let logic_half = v(vddd)[0] / 2
 let half = v(vdda)[0] / 2
 
@@ -82,14 +83,14 @@ print recovery_4x_mv recovery_8x_mv
 * Each span runs from the sample opening of the frame before, ahead of the
 * current step, to the window start of the frame after, so that it holds
 * the whole reset that follows the overload.
-meas tran t_sample_3 WHEN v(xdut.sample)=$&half FALL=5
-meas tran t_sample_5 WHEN v(xdut.sample)=$&half FALL=7
-meas tran t_window_5 WHEN v(xdut.clamp_z)=$&half FALL=6
-meas tran t_window_7 WHEN v(xdut.clamp_z)=$&half FALL=8
+meas tran t_sample_3 WHEN v(xdut.sample)=$&half FALL=6
+meas tran t_sample_5 WHEN v(xdut.sample)=$&half FALL=8
+meas tran t_window_5 WHEN v(xdut.clamp_z)=$&half FALL=7
+meas tran t_window_7 WHEN v(xdut.clamp_z)=$&half FALL=9
 
 * o at the sample and at its highest
-meas tran o_at_sample_4x FIND v(xdut.o) WHEN v(xdut.sample)=$&half FALL=6
-meas tran o_at_sample_8x FIND v(xdut.o) WHEN v(xdut.sample)=$&half FALL=8
+meas tran o_at_sample_4x FIND v(xdut.o) WHEN v(xdut.sample)=$&half FALL=7
+meas tran o_at_sample_8x FIND v(xdut.o) WHEN v(xdut.sample)=$&half FALL=9
 meas tran o_peak_4x MAX v(xdut.o) FROM=$&t_sample_3 TO=$&t_window_5
 meas tran o_peak_8x MAX v(xdut.o) FROM=$&t_sample_5 TO=$&t_window_7
 

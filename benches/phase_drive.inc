@@ -26,3 +26,9 @@ Rsam   sample_s  sample_l  50
 Rdsw   dsw_s     dsw_l     50
 Rsht   short_s   short_l   50
 Rpre   pre_s     pre_l     50
+
+* no power-down
+Vslp   sleep_s   0 0
+Vwake  wake_s    0 0
+Rslp   sleep_s   sleep_l   50
+Rwake  wake_s    wake_l    50

@@ -24,16 +24,16 @@ Rten   test_en_s test_en 50
 * the photocurrent starts after the operating point, while det is held
 Ipd    det 0 PWL(0 0 0.2u 0 0.21u 0.5625u)
 
-Xdut   vdda vddd 0 det vref ibias out
-+      az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l
+Xdut   vdda vddd 0 det vref ibias out over
++      az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l sleep_l wake_l
 +      rssi_channel
 
 .nodeset v(xdut.xsh.h)=0.6 v(xdut.xsh.hs)=0.6 v(xdut.z)=0
 
 .control
-tran 2n 12.8u
-meas tran analog_current AVG i(vdda) FROM=4.76u TO=12.76u
-meas tran logic_current AVG i(vddd) FROM=4.76u TO=12.76u
+tran 2n 13.8u
+meas tran analog_current AVG i(vdda) FROM=5.76u TO=13.76u
+meas tran logic_current AVG i(vddd) FROM=5.76u TO=13.76u
 let supply_mw = -1000 * (v(vdda)[0] * analog_current + v(vddd)[0] * logic_current)
 print supply_mw
 .endc

@@ -33,8 +33,8 @@ Rten   test_en_s test_en 50
 * dark
 Ipd    det 0 0
 
-Xdut   vdda vddd 0 det vref ibias out
-+      az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l
+Xdut   vdda vddd 0 det vref ibias out over
++      az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l sleep_l wake_l
 +      rssi_channel
 
 .control

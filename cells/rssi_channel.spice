@@ -6,8 +6,8 @@
 * The blocks below are listed cells, whose schematics the simulator is given
 * separately, so this file includes none of them.
 
-.subckt rssi_channel vdda vddd vss det vref ibias out
-+ az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l
+.subckt rssi_channel vdda vddd vss det vref ibias out over
++ az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l sleep_l wake_l
 
 Xdrv   vdda vddd vss
 +      az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l

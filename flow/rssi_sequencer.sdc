@@ -28,7 +28,7 @@ set_timing_derate -late  1.05
 # Environment
 # ----------------------------------------------------------------------------
 
-set async_inputs [get_ports {rst_n range[*] test_en}]
+set async_inputs [get_ports {rst_n pd over range[*] test_en}]
 set phase_outputs [all_outputs]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
@@ -43,9 +43,10 @@ set_max_fanout 8 [current_design]
 # Asynchronous inputs
 # ----------------------------------------------------------------------------
 
-# range, test_en and rst_n have no relation to clk. Each enters a two-stage
-# synchroniser (rst_n at the clears of the reset synchroniser), so hold is
-# false and setup becomes a bound on the path to the first stage. 25 ns keeps
+# range, test_en, over, pd and rst_n have no relation to clk. Each enters a
+# two-stage synchroniser (rst_n and pd at the clears and sets of the hold
+# logic, pd also at the flop that turns the bias off), so hold is false and
+# setup becomes a bound on the path to the first stage. 25 ns keeps
 # the skew between the two range bits far below the one cycle that the
 # agreement check of the last two synchronised samples tolerates.
 set_input_delay {*}[at_mean_arrival clk] 0.0 $async_inputs

@@ -22,11 +22,15 @@ module rssi_channel_model #(
   parameter real out_low         = 0.58,      // V
   parameter real out_high        = 2.48,      // V
   parameter real noise_electrons = 661.0,     // rms, input-referred
+  parameter real trip_change     = 1.9,       // V of o above its window start
+  parameter real trip_delay      = 30.0,      // ns, guard response
+  parameter real arm_delay       = 40.0,      // ns, rst to the guard's clear
   parameter int  seed            = 1
 ) (
   input  real  photo_current,
   input  logic az, rst, tp_hi, tp_lo, clamp, clamp_z, sample, dsw, short, pre, en_b, en_c, en_d,
-  output real  out
+  output real  out,
+  output logic over
 );
 
   localparam real ELECTRON  = 1.602176634e-19;
@@ -37,6 +41,7 @@ module rssi_channel_model #(
   real    last_time;      // ns
   logic   window;
   logic   clamp_z_was;
+  logic   tripped;
   integer noise_state;
 
   // --------------------------------------------------------------------------
@@ -60,15 +65,30 @@ module rssi_channel_model #(
     if (level > out_high) level = out_high;
   endfunction
 
+  // Once o reaches its top the guard trips: it opens dsw, so the charge
+  // stops at the trip, and it flags the frame.
+  function automatic real top_charge();
+    return trip_change * feedback_cap();
+  endfunction
+
   function automatic real normal();
     return $dist_normal(noise_state, 0, 1000000) / 1.0e6;
   endfunction
 
   task automatic integrate_to_now();
-    if (window)
+    if (window && !tripped)
       charge = charge + last_current * ($realtime - last_time) * 1.0e-9;
     last_current = photo_current;
     last_time    = $realtime;
+    check_trip();
+  endtask
+
+  task automatic check_trip();
+    if (window && !tripped && charge >= top_charge()) begin
+      charge  = top_charge();
+      tripped = 1'b1;
+      over    <= #(trip_delay) 1'b1;
+    end
   endtask
 
   initial begin
@@ -77,6 +97,8 @@ module rssi_channel_model #(
     last_time    = 0.0;
     window       = 1'b0;
     clamp_z_was  = 1'b0;
+    tripped      = 1'b0;
+    over         = 1'b0;
     noise_state  = seed;
     out          = dark_level;
   end
@@ -103,8 +125,19 @@ module rssi_channel_model #(
   end
 
   always @(posedge tp_lo)
-    if (window)
+    if (window && !tripped) begin
       charge = charge + units_test * unit_cap * vref;
+      check_trip();
+    end
+
+  // The latch is cleared once the reference switch conducts.
+  always @(posedge rst) begin
+    #(arm_delay);
+    if (rst === 1'b1) begin
+      tripped = 1'b0;
+      over    = 1'b0;
+    end
+  end
 
   always @(negedge sample)
     if (window) begin
@@ -118,8 +151,10 @@ module rssi_channel_model #(
   always begin
     wait (window === 1'b1);
     #(RAMP_STEP);
-    if (window === 1'b1)
-      out = level(charge + last_current * ($realtime - last_time) * 1.0e-9);
+    if (window === 1'b1) begin
+      integrate_to_now();
+      out = level(charge);
+    end
   end
 
 endmodule

@@ -27,14 +27,16 @@ module rssi_model_sweep #(
   logic       clk, rst_n;
   logic [1:0] range;
   logic       az, rst, tp_hi, tp_lo, clamp, clamp_z, sample, dsw, short, pre, en_b, en_c, en_d, valid;
+  logic       over, overrange, sleep, wake;
   real        photo_current, out, current;
   integer     file, count;
   string      path;
 
   rssi_sequencer sequencer (
     .clk, .rst_n, .range, .test_en(1'b0),
+    .pd(1'b0), .over,
     .az, .rst, .tp_hi, .tp_lo, .clamp, .clamp_z, .sample, .dsw, .short, .pre,
-    .en_b, .en_c, .en_d, .valid
+    .en_b, .en_c, .en_d, .valid, .overrange, .sleep, .wake
   );
 
   rssi_channel_model #(
@@ -44,7 +46,7 @@ module rssi_model_sweep #(
     .out_high(out_high), .noise_electrons(noise_electrons), .seed(seed)
   ) channel (
     .photo_current, .az, .rst, .tp_hi, .tp_lo, .clamp, .clamp_z, .sample, .dsw, .short, .pre,
-    .en_b, .en_c, .en_d, .out
+    .en_b, .en_c, .en_d, .out, .over
   );
 
   initial begin

@@ -29,13 +29,15 @@ module rssi_model_top #(
   logic       clk, rst_n, test_en;
   logic [1:0] range;
   logic       az, rst, tp_hi, tp_lo, clamp, clamp_z, sample, dsw, short, pre, en_b, en_c, en_d, valid;
+  logic       over, overrange, sleep, wake;
   real        photo_current, out;
   real        window_open, window_close;
 
   rssi_sequencer sequencer (
     .clk, .rst_n, .range, .test_en,
+    .pd(1'b0), .over,
     .az, .rst, .tp_hi, .tp_lo, .clamp, .clamp_z, .sample, .dsw, .short, .pre,
-    .en_b, .en_c, .en_d, .valid
+    .en_b, .en_c, .en_d, .valid, .overrange, .sleep, .wake
   );
 
   rssi_channel_model #(
@@ -45,7 +47,7 @@ module rssi_model_top #(
     .out_high(out_high), .noise_electrons(noise_electrons), .seed(seed)
   ) channel (
     .photo_current, .az, .rst, .tp_hi, .tp_lo, .clamp, .clamp_z, .sample, .dsw, .short, .pre,
-    .en_b, .en_c, .en_d, .out
+    .en_b, .en_c, .en_d, .out, .over
   );
 
   // 4 MHz, first rise at 10 ns, reset released at 100 ns, as the channel bench
@@ -65,6 +67,7 @@ module rssi_model_top #(
     photo_current = 0.0;
     #100 rst_n = 1'b1;
 
+    @(posedge dsw);
     @(negedge clamp_z);
     @(negedge sample);
     photo_current = full_scale;

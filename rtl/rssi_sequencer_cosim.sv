@@ -12,38 +12,43 @@
 // then sees the reset state rather than every switch open and the gate
 // floating.
 module rssi_sequencer_cosim (
-  input  logic [4:0]  pins,
-  output logic [13:0] phases
+  input  logic [6:0]  pins,
+  output logic [16:0] phases
 );
 
   logic az, rst, tp_hi, clamp, sample, pre;
 
-  assign phases[13] = ~az;
-  assign phases[12] = ~rst;
-  assign phases[11] = ~tp_hi;
-  assign phases[9]  = ~clamp;
-  assign phases[7]  = ~sample;
-  assign phases[4]  = ~pre;
+  assign phases[16] = ~az;
+  assign phases[15] = ~rst;
+  assign phases[14] = ~tp_hi;
+  assign phases[12] = ~clamp;
+  assign phases[10] = ~sample;
+  assign phases[7]  = ~pre;
 
   rssi_sequencer sequencer (
-    .clk     (pins[4]),
-    .rst_n   (pins[3]),
-    .range   (pins[2:1]),
-    .test_en (pins[0]),
-    .az      (az),
-    .rst     (rst),
-    .tp_hi   (tp_hi),
-    .tp_lo   (phases[10]),
-    .clamp   (clamp),
-    .clamp_z (phases[8]),
-    .sample  (sample),
-    .dsw     (phases[6]),
-    .short   (phases[5]),
-    .pre     (pre),
-    .en_b    (phases[3]),
-    .en_c    (phases[2]),
-    .en_d    (phases[1]),
-    .valid   (phases[0])
+    .clk       (pins[6]),
+    .rst_n     (pins[5]),
+    .range     (pins[4:3]),
+    .test_en   (pins[2]),
+    .pd        (pins[1]),
+    .over      (pins[0]),
+    .az        (az),
+    .rst       (rst),
+    .tp_hi     (tp_hi),
+    .tp_lo     (phases[13]),
+    .clamp     (clamp),
+    .clamp_z   (phases[11]),
+    .sample    (sample),
+    .dsw       (phases[9]),
+    .short     (phases[8]),
+    .pre       (pre),
+    .en_b      (phases[6]),
+    .en_c      (phases[5]),
+    .en_d      (phases[4]),
+    .valid     (phases[3]),
+    .overrange (phases[2]),
+    .sleep     (phases[1]),
+    .wake      (phases[0])
   );
 
 endmodule

@@ -11,8 +11,10 @@ module timing_dump;
   logic rst_n = 1'b0;
   logic [1:0] range = 2'd0;
   logic test_en = 1'b1;
+  logic pd = 1'b0;
+  logic over = 1'b0;
   logic az, rst, tp_hi, tp_lo, clamp, clamp_z, sample, dsw, short, pre;
-  logic en_b, en_c, en_d, valid;
+  logic en_b, en_c, en_d, valid, overrange, sleep, wake;
 
   rssi_sequencer dut (.*);
 

@@ -20,9 +20,9 @@ module sequencer_bench;
 
   localparam int AZ = 0, RST = 1, TP_HI = 2, TP_LO = 3, CLAMP = 4, CLAMP_Z = 5,
                  SAMPLE = 6, DSW = 7, SHORT = 8, PRE = 9, VALID = 10,
-                 EN_B = 11, EN_C = 12, EN_D = 13;
+                 EN_B = 11, EN_C = 12, EN_D = 13, OVERRANGE = 14, SLEEP = 15, WAKE = 16;
   localparam int PHASES  = 11;
-  localparam int OUTPUTS = 14;
+  localparam int OUTPUTS = 17;
 
   string  label    [OUTPUTS];
   longint start_at [PHASES];
@@ -46,10 +46,24 @@ module sequencer_bench;
     phase_row(SAMPLE,  "sample",  0.750, 3.250);
     phase_row(TP_LO,   "tp_lo",   1.750, 3.000);
     phase_row(VALID,   "valid",   3.375, 0.500);
-    label[EN_B] = "en_b";
-    label[EN_C] = "en_c";
-    label[EN_D] = "en_d";
+    label[EN_B]      = "en_b";
+    label[EN_C]      = "en_c";
+    label[EN_D]      = "en_d";
+    label[OVERRANGE] = "overrange";
+    label[SLEEP]     = "sleep";
+    label[WAKE]      = "wake";
   end
+
+  // Hold and release, in rising clock edges: the entry steps after a reset's
+  // release or a power-down's assertion, the bias turned off at the sixth
+  // edge of a power-down, the filter short from the first edge after pd
+  // falls, and frame 0 on the seventh edge after a reset's release or the
+  // fiftieth after pd falls.
+  localparam int ENTRY_STEPS   = 4;
+  localparam int SLEEP_EDGE    = 6;
+  localparam int WAKE_EDGES    = 8;
+  localparam int RESET_FRAME   = 7;
+  localparam int PD_FRAME      = 50;
 
   // --------------------------------------------------------------------------
   // Channel figures
@@ -73,6 +87,10 @@ module sequencer_bench;
   localparam real ABSOLUTE_TOL = 2.0e-3;
   localparam real LIGHT        = 0.5e-6;
 
+  // The model's guard trips once o has risen this far in the window, holds
+  // the charge there and raises over until the reference switch conducts.
+  localparam real TRIP_CHANGE  = 1.9;
+
   real window;
 
   initial window = 1.0e-12 * (stop_at[SAMPLE] - stop_at[CLAMP_Z]);
@@ -89,33 +107,35 @@ module sequencer_bench;
   logic       rst_n;
   logic [1:0] range = 2'd0;
   logic       test_en = 1'b0;
+  logic       pd = 1'b0;
   real        photo_current = 0.0;
   real        out;
 
   logic az, rst, tp_hi, tp_lo, clamp, clamp_z, sample, dsw, short, pre;
-  logic en_b, en_c, en_d, valid;
+  logic en_b, en_c, en_d, valid, over, overrange, sleep, wake;
 
   always #(HALF) clk = ~clk;
 
   rssi_sequencer sequencer (
-    .clk (clk), .rst_n (rst_n), .range (range), .test_en (test_en),
+    .clk (clk), .rst_n (rst_n), .range (range), .test_en (test_en), .pd (pd), .over (over),
     .az (az), .rst (rst), .tp_hi (tp_hi), .tp_lo (tp_lo), .clamp (clamp),
     .clamp_z (clamp_z), .sample (sample), .dsw (dsw), .short (short), .pre (pre),
-    .en_b (en_b), .en_c (en_c), .en_d (en_d), .valid (valid)
+    .en_b (en_b), .en_c (en_c), .en_d (en_d), .valid (valid),
+    .overrange (overrange), .sleep (sleep), .wake (wake)
   );
 
-  rssi_channel_model channel (
+  rssi_channel_model #(.trip_change (TRIP_CHANGE)) channel (
     .photo_current (photo_current),
     .az (az), .rst (rst), .tp_hi (tp_hi), .tp_lo (tp_lo), .clamp (clamp),
     .clamp_z (clamp_z), .sample (sample), .dsw (dsw), .short (short), .pre (pre),
     .en_b (en_b), .en_c (en_c), .en_d (en_d),
-    .out (out)
+    .out (out), .over (over)
   );
 
   logic [OUTPUTS-1:0] outputs;
 
-  assign outputs = {en_d, en_c, en_b, valid, pre, short, dsw, sample, clamp_z,
-                    clamp, tp_lo, tp_hi, rst, az};
+  assign outputs = {wake, sleep, overrange, en_d, en_c, en_b, valid, pre, short, dsw,
+                    sample, clamp_z, clamp, tp_lo, tp_hi, rst, az};
 
   // --------------------------------------------------------------------------
   // Failures
@@ -150,6 +170,7 @@ module sequencer_bench;
   int     test_new   [FRAMES];
   int     test_seen  [FRAMES];
   int     reads      [FRAMES];
+  real    lit        [FRAMES];
   int     kept  = 0;
   int     taken = 0;
   bit     running = 1'b0;
@@ -171,6 +192,7 @@ module sequencer_bench;
       test_new[f]   = -1;
       test_seen[f]  = -1;
       reads[f]      = 0;
+      lit[f]        = -1.0;
     end
   endtask
 
@@ -242,14 +264,28 @@ module sequencer_bench;
       fail($sformatf("%s is %b, expected %0d", label[index], outputs[index], expected));
   endtask
 
+  function automatic real light_of(input int frame);
+    return lit[frame] >= 0.0 ? lit[frame] : photo_current;
+  endfunction
+
+  // The change of o that the frame's charge asks for, before the guard
+  function automatic real swing_of(input int frame, input int range_used, input int test_used);
+    return (light_of(frame) * window + test_used * UNIT * VREF) / feedback(range_used);
+  endfunction
+
   task automatic check_reading(input int frame);
     int  range_used, test_used;
     real change, expected;
     range_of(frame, range_used);
     test_of(frame, test_used);
-    change   = OUTPUT_GAIN * (photo_current * window + test_used * UNIT * VREF) / feedback(range_used);
+    change   = OUTPUT_GAIN * swing_of(frame, range_used, test_used);
     reads[frame]++;
     checks++;
+    if (swing_of(frame, range_used, test_used) >= TRIP_CHANGE) begin
+      if (!dark_known || out < dark + OUTPUT_GAIN * FULL_SCALE - ABSOLUTE_TOL)
+        fail($sformatf("guarded frame %0d reads %0.4f V, below full scale", frame, out));
+      return;
+    end
     if (!dark_known) begin
       dark       = out - change;
       dark_known = 1'b1;
@@ -278,8 +314,8 @@ module sequencer_bench;
 
     if (!running) begin
       checks++;
-      if (valid !== 1'b0)
-        fail($sformatf("valid is %b before the first frame", valid));
+      if (valid !== 1'b0 || overrange !== 1'b0)
+        fail($sformatf("valid is %b and overrange %b before the first frame", valid, overrange));
       return;
     end
 
@@ -288,12 +324,21 @@ module sequencer_bench;
     position = elapsed % FRAME;
     half     = position / HALF;
 
+    check_level(SLEEP, 0);
+    check_level(WAKE, 0);
+
     for (int index = 0; index < PHASES; index++) begin
       int wanted, belongs;
       wanted  = inside_phase(index, position);
       belongs = owner(index, frame, position);
-      if (index == VALID)
+      if (index == VALID) begin
         wanted = wanted && belongs >= 1;
+        if (wanted) begin
+          range_of(belongs, range_used);
+          test_of(belongs, test_used);
+        end
+        check_level(OVERRANGE, wanted && swing_of(belongs, range_used, test_used) >= TRIP_CHANGE);
+      end
       if (index == TP_LO && wanted) begin
         if (belongs < 1) continue;
         test_of(belongs, test_used);
@@ -345,7 +390,7 @@ module sequencer_bench;
           checks++;
           if (position % HALF != 0)
             fail($sformatf("%s moves %0d ps into a half cycle", label[index], position % HALF));
-          else if (index >= EN_B && position != TAKE)
+          else if (index >= EN_B && index <= EN_D && position != TAKE)
             fail($sformatf("%s moves at %0.3f us of the frame", label[index], position / 1.0e6));
           if (changed_at[index] == now())
             fail($sformatf("%s glitches", label[index]));
@@ -368,20 +413,103 @@ module sequencer_bench;
 
   // The reset leaves through a two-stage synchroniser, so frame 0 begins on
   // the third rising edge after the release.
+  // Held outputs: rst alone at once, then az with short and the test
+  // plate's return, pre, the clamps and the hold, one step a rising edge.
+  function automatic logic [OUTPUTS-1:0] held_state(input int step, input bit asleep,
+                                                    input bit waking);
+    logic [OUTPUTS-1:0] state;
+    state        = '0;
+    state[RST]   = 1'b1;
+    state[AZ]    = step >= 1;
+    state[SHORT] = step == 1;
+    state[TP_HI] = step >= 1;
+    state[PRE]   = step >= 2;
+    state[CLAMP] = step >= 3;
+    state[CLAMP_Z] = step >= 3;
+    state[SAMPLE]  = step >= 4;
+    state[SLEEP]   = asleep;
+    state[WAKE]    = waking;
+    return state;
+  endfunction
+
+  task automatic expect_outputs(input logic [OUTPUTS-1:0] expected, input string when);
+    checks++;
+    if (outputs !== expected)
+      for (int index = 0; index < OUTPUTS; index++)
+        if (outputs[index] !== expected[index])
+          fail($sformatf("%s: %s is %b, expected %b", when, label[index], outputs[index],
+                         expected[index]));
+  endtask
+
+  task automatic next_rise();
+    @(posedge clk);
+    #(SETTLE);
+  endtask
+
+  // The entry runs from the release, and frame 0 begins on the seventh
+  // rising edge.
   task automatic release_reset();
     rst_n = 1'b1;
-    repeat (3) @(posedge clk);
+    for (int edge_count = 1; edge_count < RESET_FRAME; edge_count++) begin
+      next_rise();
+      expect_outputs(held_state(edge_count - 1 < ENTRY_STEPS ? edge_count - 1 : ENTRY_STEPS, 0, 0),
+                     $sformatf("rising edge %0d after the release", edge_count));
+    end
+    @(posedge clk);
     origin  = now();
     running = 1'b1;
   endtask
 
+  // rst at once and dsw open at once, nothing else closed
   task automatic assert_reset();
     rst_n   = 1'b0;
     running = 1'b0;
     #1;
-    checks++;
-    if (valid !== 1'b0)
-      fail("valid stays high in reset");
+    expect_outputs(held_state(0, 0, 0), "reset asserted");
+  endtask
+
+  task automatic hold_reset(input int edges);
+    repeat (edges) begin
+      next_rise();
+      expect_outputs(held_state(0, 0, 0), "reset held");
+    end
+  endtask
+
+  // Power-down: the same entry from the assertion, then the bias off.
+  task automatic assert_power_down(input int edges);
+    pd      = 1'b1;
+    running = 1'b0;
+    #1;
+    expect_outputs(held_state(0, 0, 0), "pd asserted");
+    for (int edge_count = 1; edge_count <= edges; edge_count++) begin
+      next_rise();
+      expect_outputs(held_state(edge_count - 1 < ENTRY_STEPS ? edge_count - 1 : ENTRY_STEPS,
+                                edge_count >= SLEEP_EDGE, 0),
+                     $sformatf("rising edge %0d of power-down", edge_count));
+    end
+  endtask
+
+  // The bias returns and the filter is shorted from the first rising edge,
+  // and frame 0 waits for the bias to settle.
+  task automatic release_power_down();
+    pd = 1'b0;
+    #1;
+    expect_outputs(held_state(ENTRY_STEPS, 1, 0), "pd released");
+    for (int edge_count = 1; edge_count < PD_FRAME; edge_count++) begin
+      next_rise();
+      expect_outputs(held_state(ENTRY_STEPS, 0, edge_count <= WAKE_EDGES),
+                     $sformatf("rising edge %0d after power-down", edge_count));
+    end
+    @(posedge clk);
+    origin  = now();
+    running = 1'b1;
+  endtask
+
+  // A frame's light, set while rst holds det
+  task automatic light_frame(input int frame, input real current);
+    wait_until(frame, 200_000);
+    photo_current = current;
+    lit[frame]    = current;
   endtask
 
   task automatic clean_request(input int frame, input int new_range, input int new_test);
@@ -434,6 +562,11 @@ module sequencer_bench;
   // Every ordered pair of ranges follows once.
   int tour [13] = '{0, 1, 2, 3, 0, 2, 1, 3, 2, 0, 3, 1, 0};
 
+  // Overloads on range 0: twice full scale, 1.3 and 1.45 times full scale,
+  // which trip 51 ns and 250 ns before the window ends, and 1.15 times,
+  // which stays below the trip. Dark frames between them.
+  real overloads [8] = '{1.5e-6, 0.0, 0.975e-6, 0.0, 1.086e-6, 0.0, 0.8625e-6, 0.0};
+
   initial begin
     int frame;
 
@@ -443,6 +576,7 @@ module sequencer_bench;
 
     // Dark run: range change every frame, test frames alternate
     #(1_010_000);
+    hold_reset(2);
     release_reset();
     quiet_frame(0);
     for (frame = 1; frame < 13; frame++)
@@ -459,6 +593,7 @@ module sequencer_bench;
     #(310_000) range = 2'd1; test_en = 1'b0;
     #(520_000);
     clear_plan();
+    hold_reset(1);
 
     // Lit run: first reading under valid on range 1, then two tours
     release_reset();
@@ -487,9 +622,45 @@ module sequencer_bench;
       frame += 2;
     end
 
+    // Overloads on range 0 without test frames, then light again
+    clean_request(frame, 0, 0);
+    frame++;
+    quiet_frame(frame);
+    frame++;
+    for (int index = 0; index < 8; index++) begin
+      quiet_frame(frame);
+      light_frame(frame, overloads[index]);
+      frame++;
+    end
+    quiet_frame(frame);
+    light_frame(frame, LIGHT);
+    frame++;
     quiet_frame(frame);
     wait_until(frame + 1, 1_000_000);
     close_run(frame + 1);
+
+    // Power-down inside a window, a reset while powered down, and the
+    // first reading after the wake-up
+    wait_until(frame + 1, 2_300_000);
+    assert_power_down(12);
+    photo_current = 2 * LIGHT;
+    assert_reset();
+    #(400_000);
+    rst_n = 1'b1;
+    for (int edge_count = 1; edge_count <= 2 * ENTRY_STEPS; edge_count++) begin
+      next_rise();
+      expect_outputs(held_state(edge_count - 1 < ENTRY_STEPS ? edge_count - 1 : ENTRY_STEPS,
+                                edge_count >= SLEEP_EDGE, 0),
+                     $sformatf("rising edge %0d after a reset in power-down", edge_count));
+    end
+    clear_plan();
+    release_power_down();
+    quiet_frame(0);
+    quiet_frame(1);
+    quiet_frame(2);
+    wait_until(3, 1_000_000);
+    close_run(3);
+
     finish_run();
   end
 

@@ -14,26 +14,29 @@ module sequencer_reset;
   logic       rst_n;
   logic [1:0] range;
   logic       test_en;
+  logic       pd;
+  logic       over;
 
   logic az, rst, tp_hi, tp_lo, clamp, clamp_z, sample, dsw, short, pre;
-  logic en_b, en_c, en_d, valid;
+  logic en_b, en_c, en_d, valid, overrange, sleep, wake;
 
   rssi_sequencer sequencer (
-    .clk (clk), .rst_n (rst_n), .range (range), .test_en (test_en),
+    .clk (clk), .rst_n (rst_n), .range (range), .test_en (test_en), .pd (pd), .over (over),
     .az (az), .rst (rst), .tp_hi (tp_hi), .tp_lo (tp_lo), .clamp (clamp),
     .clamp_z (clamp_z), .sample (sample), .dsw (dsw), .short (short), .pre (pre),
-    .en_b (en_b), .en_c (en_c), .en_d (en_d), .valid (valid)
+    .en_b (en_b), .en_c (en_c), .en_d (en_d), .valid (valid),
+    .overrange (overrange), .sleep (sleep), .wake (wake)
   );
 
-  localparam int OUTPUTS = 14;
+  localparam int OUTPUTS = 17;
 
   logic [OUTPUTS-1:0] outputs;
   string              label [OUTPUTS] = '{"az", "rst", "tp_hi", "tp_lo", "clamp", "clamp_z",
                                           "sample", "dsw", "short", "pre", "valid",
-                                          "en_b", "en_c", "en_d"};
+                                          "en_b", "en_c", "en_d", "overrange", "sleep", "wake"};
 
-  assign outputs = {en_d, en_c, en_b, valid, pre, short, dsw, sample, clamp_z,
-                    clamp, tp_lo, tp_hi, rst, az};
+  assign outputs = {wake, sleep, overrange, en_d, en_c, en_b, valid, pre, short, dsw, sample,
+                    clamp_z, clamp, tp_lo, tp_hi, rst, az};
 
   // --------------------------------------------------------------------------
   // Output check
@@ -88,16 +91,18 @@ module sequencer_reset;
     #(HALF) clk = (clk === 1'b1) ? 1'b0 : 1'b1;
   end
 
-  // Range and test pins: unknown, or a new random value every 37 ns, which
-  // is asynchronous to the clock.
+  // Range, test and guard pins: unknown, or a new random value every 37 ns,
+  // which is asynchronous to the clock. pd is driven by the sequence below.
   always begin
     #(REQUEST_STEP);
     if (unknown_pins) begin
       range   = 2'bxx;
       test_en = 1'bx;
+      over    = 1'bx;
     end else if (scramble) begin
       range   = $random(pin_seed);
       test_en = $random(pin_seed);
+      over    = $random(pin_seed);
     end
   end
 
@@ -129,8 +134,10 @@ module sequencer_reset;
   initial begin
     clk     = 1'bx;
     rst_n   = 1'bx;
+    pd      = 1'bx;
     range   = 2'bxx;
     test_en = 1'bx;
+    over    = 1'bx;
 
     // Power-up: every input unknown, then the reset with the clock unknown
     #(20_000);
@@ -141,9 +148,35 @@ module sequencer_reset;
     #(900_000);
     unknown_pins = 1'b0;
     scramble     = 1'b1;
+    pd           = 1'b0;
     #(1_510_000);
     rst_n = 1'b1;
     #(10 * FRAME);
+
+    // Power-down during a run, released with the guard's pin unknown
+    await_rise(1_234_000);
+    pd = 1'b1;
+    #(3_000_000);
+    unknown_pins = 1'b1;
+    #(1_000_000);
+    unknown_pins = 1'b0;
+    pd = 1'b0;
+    #(8 * FRAME);
+
+    // Power-down with the clock stopped unknown, then reset and power-down
+    // released together
+    await_rise(300_000);
+    pd = 1'b1;
+    stop_clock_unknown();
+    #(2_000_000);
+    rst_n = 1'b0;
+    #(1_000_000);
+    start_clock();
+    #(2_000_000);
+    await_rise(-1);
+    rst_n = 1'b1;
+    pd    = 1'b0;
+    #(8 * FRAME);
 
     // Reset during a run, released 1 ps after a rising edge
     await_rise(83_000);
