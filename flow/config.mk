@@ -44,9 +44,11 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 # Clock tree and repair
 # ----------------------------------------------------------------------------
 
-# The Liberty fanout limit of 8 binds the clock tree as well.
+# The Liberty fanout limit of 8 binds the clock tree as well. With 62 flops
+# the tree has 16 leaf buffers, and a buffer every 20 um puts branch buffers
+# between them and the root in this small core.
 export CTS_CLUSTER_SIZE  = 8
-export CTS_BUF_DISTANCE  = 100
+export CTS_BUF_DISTANCE  = 20
 export HOLD_SLACK_MARGIN = 0.1
 
 # Timing is repaired after the tree from the SDC sourced again, so that the
