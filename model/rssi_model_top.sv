@@ -20,6 +20,7 @@ module rssi_model_top #(
   parameter real out_low         = 0.58,
   parameter real out_high        = 2.48,
   parameter real noise_electrons = 661.0,
+  parameter real trip_change     = 1.9,
   parameter int  seed            = 1,
   parameter real full_scale      = 0.75e-6,   // A
   parameter int  range_index     = 0,
@@ -32,6 +33,7 @@ module rssi_model_top #(
   logic       over, overrange, sleep, wake;
   real        photo_current, out;
   real        window_open, window_close;
+  logic       overrange_seen;
 
   rssi_sequencer sequencer (
     .clk, .rst_n, .range, .test_en,
@@ -44,7 +46,8 @@ module rssi_model_top #(
     .amp_gain(amp_gain), .units_a(units_a), .units_b(units_b), .units_c(units_c),
     .units_d(units_d), .units_test(units_test), .unit_cap(unit_cap), .input_cap(input_cap),
     .vref(vref), .dark_level(dark_level), .path_gain(path_gain), .out_low(out_low),
-    .out_high(out_high), .noise_electrons(noise_electrons), .seed(seed)
+    .out_high(out_high), .noise_electrons(noise_electrons), .trip_change(trip_change),
+    .seed(seed)
   ) channel (
     .photo_current, .az, .rst, .tp_hi, .tp_lo, .clamp, .clamp_z, .sample, .dsw, .short, .pre,
     .en_b, .en_c, .en_d, .out, .over
@@ -76,10 +79,12 @@ module rssi_model_top #(
     @(negedge sample);
     window_close = $realtime;
     @(posedge valid);
+    #1 overrange_seen = overrange;
     @(negedge valid);
     $display("window_ns = %.3f", window_close - window_open);
     $display("read_ns = %.3f", $realtime);
     $display("out_full = %.6f", out);
+    $display("overrange = %0d", overrange_seen);
     $finish;
   end
 

@@ -16,7 +16,7 @@ IDEAL = {"amp_gain": 1e12, "path_gain": 1.0, "dark_level": 0.7, "noise_electrons
          "unit_cap": 0.5e-12, "out_low": 0.58, "out_high": 2.48}
 
 
-def held_out(tmp_path, **overrides):
+def held_run(tmp_path, **overrides):
     parameters = {**IDEAL, **overrides}
     program = tmp_path / "model.vvp"
     compile_command = (["iverilog", "-g2012", "-Wall", "-s", "rssi_model_top", "-o", str(program)]
@@ -26,7 +26,11 @@ def held_out(tmp_path, **overrides):
     result = subprocess.run(["vvp", "-n", str(program)], check=True, capture_output=True, text=True)
     log = tmp_path / "model.log"
     log.write_text(result.stdout)
-    return read_figures(log, ["window_ns", "out_full"])["out_full"]
+    return read_figures(log, ["window_ns", "out_full", "overrange"])
+
+
+def held_out(tmp_path, **overrides):
+    return held_run(tmp_path, **overrides)["out_full"]
 
 
 def test_full_scale_on_range_0(tmp_path):
@@ -64,3 +68,27 @@ def test_noise_is_seeded_and_small(tmp_path):
     assert first == again
     assert first != other
     assert abs(first - 2.2) < 6 * 0.106e-3
+
+
+# Guard trips, with room above the trip so that the output does not clip:
+# 1.6 V of o is 1.6 pC on 1 pF, 0.8 uA over the 2 us window.
+GUARDED = {"out_high": 3.0, "trip_change": 1.6}
+
+
+def test_overload_holds_at_the_trip_and_flags(tmp_path):
+    run = held_run(tmp_path, full_scale=1.5e-6, **GUARDED)
+    assert run["out_full"] == pytest.approx(0.7 + 1.6, abs=1e-6)
+    assert run["overrange"] == 1
+
+
+def test_below_the_trip_reads_on_and_does_not_flag(tmp_path):
+    run = held_run(tmp_path, full_scale=0.78e-6, **GUARDED)
+    assert run["out_full"] == pytest.approx(0.7 + 1.56, abs=1e-6)
+    assert run["overrange"] == 0
+
+
+def test_late_trip_is_flagged(tmp_path):
+    # 0.82 uA reaches 1.6 pC 1.95 us into the window
+    run = held_run(tmp_path, full_scale=0.82e-6, **GUARDED)
+    assert run["out_full"] == pytest.approx(0.7 + 1.6, abs=1e-6)
+    assert run["overrange"] == 1
