@@ -27,5 +27,11 @@ Rdsw   dsw_s     dsw_l     50
 Rsht   short_s   short_l   50
 Rpre   pre_s     pre_l     50
 
+* no power-down
+Vslp   sleep_s   0 0
+Vwake  wake_s    0 0
+Rslp   sleep_s   sleep_l   50
+Rwake  wake_s    wake_l    50
+
 * the guard's flag into the sequencer's input
 Cover  over      0 2f
