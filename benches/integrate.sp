@@ -40,7 +40,7 @@ Vrep  rep_drain 0 {vdd - 0.4}
 Xrep  rep_drain rep_gate vdda vdda sg13_hv_pmos w=120u l=2u ng=30
 
 .nodeset v(xdut.xsh.h)=0.6 v(xdut.xsh.hs)=0.6 v(xdut.z)=0
-.save v(det) v(vref) v(vdda) v(xdut.o) v(xdut.clamp_z) v(xdut.sample) v(xdut.xcore.rst_g) v(xdut.xcore.xamp_p1)
+.save v(det) v(vref) v(vdda) v(xdut.o) v(xdut.trip) v(xdut.arm) v(xdut.clamp_z) v(xdut.sample) v(xdut.xcore.rst_g) v(xdut.xcore.xamp_p1)
 .save @n.xrep.nsg13_hv_pmos[vdss]
 
 .control
@@ -92,6 +92,20 @@ print detector_kick_mv
 meas tran vref_low MIN v(vref) FROM=$&t_close1 TO=$&t_kick_end
 let vref_dip_mv = 1000 * (1.0 - vref_low)
 print vref_dip_mv
+
+* guard trips in the dark frame and in the full-scale frame with its reset
+meas tran trip_dark MAX v(xdut.trip) FROM=0 TO=4u
+meas tran trip_full MAX v(xdut.trip) FROM=4u TO=9.2u
+let guard_trips = (trip_dark gt half) + (trip_full gt half)
+print guard_trips
+
+* the guard's arm against the reference switch's gate at the reset after the
+* full-scale frame, with the gate at two thirds of vdda and the switch on
+let gate_on = 2 * half * 2 / 3
+meas tran t_gate_on WHEN v(xdut.xcore.rst_g)=$&gate_on RISE=2
+meas tran t_arm_low WHEN v(xdut.arm)=$&half FALL=2
+let arm_lag_ns = 1e9 * (t_arm_low - t_gate_on)
+print arm_lag_ns
 
 * headroom of the amplifier's PMOS source at the top of o
 let source_vsd_wave = v(vdda) - v(xdut.xcore.xamp_p1)

@@ -24,6 +24,9 @@ test_mode: charge-injection test step against a dark frame
 .include ../cells/rssi_channel.spice
 
 * range lines, and the test plate in frame 2
+* The plate is pulled down from 1.75 us to 3.5 us of the frame, past the
+* sample opening and the reference switch, so the charge that its switch
+* releases at turn-off never reaches the reading.
 Venb   en_b_s  0 {vddd * (range_index >= 1)}
 Venc   en_c_s  0 {vddd * (range_index >= 2)}
 Vend   en_d_s  0 {vddd * (range_index >= 3)}
@@ -77,6 +80,13 @@ meas tran return_high MAX deviation FROM=$&t_close_test TO=12.6u
 meas tran return_low  MIN deviation FROM=$&t_close_test TO=12.6u
 let test_return_mv = 1000 * max(abs(return_high), abs(return_low))
 print test_return_mv
+
+* guard trips in each frame, the test frame and its reset edges included
+meas tran trip_frame0 MAX v(xdut.trip) FROM=0 TO=4u
+meas tran trip_frame1 MAX v(xdut.trip) FROM=4u TO=8u
+meas tran trip_frame2 MAX v(xdut.trip) FROM=8u TO=12.6u
+let guard_trips = (trip_frame0 gt half) + (trip_frame1 gt half) + (trip_frame2 gt half)
+print guard_trips
 
 * the same step at out, each held value 2 ns before valid would fall
 meas tran out_dark FIND v(out) AT=8.498u

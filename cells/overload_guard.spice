@@ -10,17 +10,17 @@
 * ----------------------------------------------------------------------------
 
 * The det half of the pair takes its half of the tail current through XRoff,
-* so the pair balances with det about 45 mV below vref (2.5 uA times 18 kOhm).
+* so the pair balances with det about 45 mV below vref (5 uA times 9 kOhm).
 * XMinr and XMind are matched units, each in its own n-well on its source.
 * On a common well the det unit's 45 mV of back bias added another 22 mV.
-XMtail tail   vbp    vdda   vdda  sg13_hv_pmos w=4u  l=2u     ; one 5 uA unit
-XMinr  load_r vref   tail   tail  sg13_hv_pmos w=3u  l=2u     ; 6 um2, 2.7 mV sigma for the pair
-XRoff  tail   tail_d vss    rppd  w=0.5u l=34u                ; 18 kOhm
-XMind  load_d det    tail_d tail_d sg13_hv_pmos w=3u  l=2u
+XMtail tail   vbp    vdda   vdda  sg13_hv_pmos w=8u  l=2u     ; two 5 uA units
+XMinr  load_r vref   tail   tail  sg13_hv_pmos w=4u  l=2u     ; 8 um2, 2.2 mV sigma for the pair
+XRoff  tail   tail_d vss    rppd  w=1u   l=34u                ; 9 kOhm
+XMind  load_d det    tail_d tail_d sg13_hv_pmos w=4u l=2u
 
 * long NMOS mirror, so its mismatch reaches the input at a third
-XMmr   load_r load_r vss    vss   sg13_hv_nmos w=1u  l=8u
-XMmd   load_d load_r vss    vss   sg13_hv_nmos w=1u  l=8u
+XMmr   load_r load_r vss    vss   sg13_hv_nmos w=2u  l=10u
+XMmd   load_d load_r vss    vss   sg13_hv_nmos w=2u  l=10u
 
 * second stage, small, because its gate is most of the load on load_d
 XMcs   cmp_n  load_d vss    vss   sg13_hv_nmos w=0.5u l=0.5u

@@ -21,7 +21,7 @@ RECORD_ARGS_dr3           := $(RECORD_CONFIG) linearity --corner caps_low --at r
 RECORD_ARGS_dr7-shift     := $(RECORD_CONFIG) level_shift --corner sf_cold,slow
 RECORD_ARGS_dr7-third     := $(RECORD_THIRD) level_shift --corner sf_cold,slow
 RECORD_ARGS_dr7-power-up  := $(RECORD_CONFIG) power_up --corner sf_cold,slow --at vddd=0 --at ramp_time=1e-5,1e-3
-RECORD_ARGS_dr8           := $(RECORD_CONFIG) overrange --corner typical,slow
+RECORD_ARGS_dr8           := $(RECORD_CONFIG) overload --corner typical,slow --at range_index=3
 
 # Crossed corners: each block's shortest bench. amp_gain, stability and
 # integrate hold the core and its bias, level_shift the shifters, test_mode
