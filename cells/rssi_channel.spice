@@ -84,9 +84,9 @@ XMdwd  dsw       trip      vss     vss  sg13_hv_nmos w=1u   l=0.45u
 
 * guard arm
 * The reference switch's gate rises through about 0.6 MOhm and conducts 24
-* to 36 ns after rst. arm falls through the same resistor onto about twice
-* that gate's load, so the guard lets go of det only once rst holds it.
-* Taken from rst itself, it left det unheld in between.
+* to 36 ns after rst. arm falls through the same resistor onto about four
+* times that gate's load, so the guard lets go of det only once rst holds
+* it. Taken from rst itself, arm would leave det unheld in between.
 XRarm  rst       arm_d     vss     rhigh w=0.5u l=200u
 XCarm  arm_d     vss       cap_cmim w=10u l=10u                      ; 0.15 pF
 XMarp  arm       arm_d     vdda    vdda sg13_hv_pmos w=2u   l=0.4u    ; threshold near vdda/2
@@ -96,7 +96,7 @@ XMarn  arm       arm_d     vss     vss  sg13_hv_nmos w=0.5u l=0.45u
 * tp_lo is held at a mirror level instead of vdda, so the core's 1u/1u plate
 * switch sinks about 1 uA and the plate falls in about 0.5 us. A faster fall
 * dips det beyond what the loop holds, and at a bias level the switch's own
-* charge at turn-off is about a tenth of that at full gate drive.
+* charge at turn-off is about an eighth of that at full gate drive.
 * The source stays on and is steered into a dummy diode between test
 * frames. Switched off, its drain swing kicked vbp by 0.7 mV, which the
 * amplifier and both followers share.
