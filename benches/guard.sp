@@ -102,6 +102,9 @@ print flag_errors
 * response of guard 2 at 5.6 mV/ns, from its own trip point
 meas tran vref_step FIND v(vref) AT=0.59u
 let det2_level = vref_step - $trip_level / 1000
+* A guard that never trips keeps these, and reads a response of a second.
+let t_cross = 0
+let t_on = 1
 meas tran t_cross WHEN v(det2)=$&det2_level FALL=1 FROM=0.6u
 meas tran t_on WHEN v(trip2)=$&half RISE=1 FROM=0.6u
 let response_ns = 1e9 * (t_on - t_cross)
