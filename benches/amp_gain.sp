@@ -31,7 +31,7 @@ Vclz   clamp_z 0 0
 Vsam   sample 0 {vdd}
 Vsamn  sample_n 0 0
 
-Xbias  ibias vbp vcp vcn vdda 0  bias_mirror
+Xbias  ibias vbp vcp vcn 0 vdda 0 vdda vdda 0  bias_mirror
 Xcore  det o vref amp_in az rst tp_hi tp_lo en_b en_b_n en_c en_c_n en_d en_d_n
 +      dsw short pre vcn vcp vbp vdda 0  integrator_core
 Xsh    o z clamp clamp_z sample sample_n vbp vdda 0  sample_hold

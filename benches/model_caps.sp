@@ -30,7 +30,7 @@ Venbn  en_b_n  0 {vdd}
 Vencn  en_c_n  0 {vdd}
 Vendn  en_d_n  0 {vdd}
 
-Xbias  ibias vbp vcp vcn vdda 0  bias_mirror
+Xbias  ibias vbp vcp vcn 0 vdda 0 vdda vdda 0  bias_mirror
 Xcore  det o vref amp_in az rst tp_hi tp_lo en_b en_b_n en_c en_c_n en_d en_d_n
 +      dsw short pre vcn vcp vbp vdda 0  integrator_core
 

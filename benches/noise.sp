@@ -45,14 +45,18 @@ Vtlo   tp_lo_l   0 0
 Venb   en_b_l    0 0
 Venc   en_c_l    0 0
 Vend   en_d_l    0 0
+Vslp   sleep_l   0 0
+Vwake  wake_l    0 0
 
 Xdrv   vdda vddd 0
 +      az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l
++      sleep_l wake_l
 +      az rst tp_hi tp_lo clamp clamp_z sample sample_n dsw short pre en_b en_b_n en_c en_c_n en_d en_d_n
++      sleep sleep_n wake wake_n
 +      channel_drivers
 
 * the channel's analog path, 1 pF range
-Xbias  ibias vbp vcp vcn vdda 0  bias_mirror
+Xbias  ibias vbp vcp vcn sleep sleep_n wake wake_n vdda 0  bias_mirror
 Xcore  det o vref amp_in az rst tp_hi tp_lo en_b en_b_n en_c en_c_n en_d en_d_n
 +      dsw short pre vcn vcp vbp vdda 0  integrator_core
 Xsh    o z clamp clamp_z sample sample_n vbp vdda 0  sample_hold

@@ -48,10 +48,11 @@ let step = ramp / 2000
 tran $&step $&stop
 
 * highest out and lowest out_n of every shifter
-* out_n of sample and of the range lines leaves channel_drivers and so
-* carries the channel's net name. Every other out_n is internal to it.
+* out_n of sample, of the range lines and of sleep and wake leaves
+* channel_drivers and so carries the channel's net name. Every other out_n is
+* internal to it.
 set internal = ( az rst tp_hi tp_lo clamp clamp_z dsw short pre )
-set wired = ( sample en_b en_c en_d )
+set wired = ( sample en_b en_c en_d sleep wake )
 let last = length(time) - 1
 let ls_out_max_v = -1
 let ls_complement_end_min_v = 1e3

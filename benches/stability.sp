@@ -53,7 +53,7 @@ Vend   en_d    0 {vdd * (range_index >= 3)}
 Vendn  en_d_n  0 {vdd * (range_index < 3)}
 
 * bias and amplifier, probe at its gate
-Xbias  ibias vbp vcp vcn vdda 0  bias_mirror
+Xbias  ibias vbp vcp vcn 0 vdda 0 vdda vdda 0  bias_mirror
 Xamp   ga o vcn vcp vbp vdda 0   ctia_amp
 Vprobe ga gnet DC 0 AC 0
 Iprobe 0 gnet DC 0 AC 0

@@ -11,11 +11,13 @@
 
 Xdrv   vdda vddd vss
 +      az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l
++      sleep_l wake_l
 +      az rst tp_hi tp_lo clamp clamp_z sample sample_n dsw short pre en_b en_b_n en_c en_c_n en_d en_d_n
++      sleep sleep_n wake wake_n
 +      channel_drivers
 
 * analog path
-Xbias  ibias vbp vcp vcn vdda vss  bias_mirror
+Xbias  ibias vbp vcp vcn sleep sleep_n wake wake_n vdda vss  bias_mirror
 Xcore  det o vref amp_in az rst tp_hi tp_lo en_b en_b_n en_c en_c_n en_d en_d_n
 +      dsw short pre vcn vcp vbp vdda vss  integrator_core
 Xsh    o z clamp clamp_z sample sample_n vbp vdda vss  sample_hold
@@ -31,7 +33,9 @@ Xout   z out vbp vdda vss  output_buffer
 * wiring to the switches.
 .subckt channel_drivers vdda vddd vss
 + az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l
++ sleep_l wake_l
 + az rst tp_hi tp_lo clamp clamp_z sample sample_n dsw short pre en_b en_b_n en_c en_c_n en_d en_d_n
++ sleep sleep_n wake wake_n
 
 Xbaz   az_b      az_l      vddd vss  sg13g2_buf_1
 Xbrst  rst_b     rst_l     vddd vss  sg13g2_buf_1
@@ -46,6 +50,8 @@ Xbpre  pre_b     pre_l     vddd vss  sg13g2_buf_1
 Xbenb  en_b_b    en_b_l    vddd vss  sg13g2_buf_1
 Xbenc  en_c_b    en_c_l    vddd vss  sg13g2_buf_1
 Xbend  en_d_b    en_d_l    vddd vss  sg13g2_buf_1
+Xbslp  sleep_b   sleep_l   vddd vss  sg13g2_buf_1
+Xbwak  wake_b    wake_l    vddd vss  sg13g2_buf_1
 
 Xlaz   az_b      az      az_n      vdda vddd vss  level_shifter
 Xlrst  rst_b     rst     rst_n     vdda vddd vss  level_shifter
@@ -60,6 +66,8 @@ Xlpre  pre_b     pre     pre_n     vdda vddd vss  level_shifter
 Xlenb  en_b_b    en_b    en_b_n    vdda vddd vss  level_shifter
 Xlenc  en_c_b    en_c    en_c_n    vdda vddd vss  level_shifter
 Xlend  en_d_b    en_d    en_d_n    vdda vddd vss  level_shifter
+Xlslp  sleep_b   sleep   sleep_n   vdda vddd vss  level_shifter
+Xlwak  wake_b    wake    wake_n    vdda vddd vss  level_shifter
 
 * control wiring, about 100 um each
 XWaz   az       vss  cparasitic c=10f
@@ -70,5 +78,9 @@ XWcl   clamp    vss  cparasitic c=10f
 XWclz  clamp_z  vss  cparasitic c=10f
 XWsam  sample   vss  cparasitic c=10f
 XWsamn sample_n vss  cparasitic c=10f
+XWslp  sleep    vss  cparasitic c=10f
+XWslpn sleep_n  vss  cparasitic c=10f
+XWwak  wake     vss  cparasitic c=10f
+XWwakn wake_n   vss  cparasitic c=10f
 
 .ends channel_drivers

@@ -92,9 +92,10 @@ module rssi_sequencer (
   // edges, and the built order follows: az with short, then pre, then the
   // clamps, then the hold tracking. In power-down the bias is turned off only
   // after that, and on the way out the bias filter is shorted (wake) and the
-  // channel stays held until the bias has settled.
+  // channel stays held until the bias has settled. The 2 us short returns
+  // vbp from vdda and settles it, so the release follows the short at once.
   localparam int WAKE_EDGES   = 8;    // rising edges of filter short after pd falls
-  localparam int SETTLE_EDGES = 48;   // rising edges from pd falling to the release
+  localparam int SETTLE_EDGES = 8;    // rising edges from pd falling to the release
 
   logic       hold_request;
   logic       holding;
