@@ -85,12 +85,13 @@ module rssi_sequencer (
   // Hold: reset and power-down
   // --------------------------------------------------------------------------
 
-  // rst_n low or pd high holds the channel. The hold takes effect at once
-  // and only asserts rst and opens dsw, because dsw lets go of det 40 to
-  // 70 ns after its control falls and rst conducts some 30 ns after its own.
-  // The auto-zero, the short and the test plate's return wait for two rising
-  // edges, and the built order follows: az with short, then pre, then the
-  // clamps, then the hold tracking. In power-down the bias is turned off only
+  // rst_n low or pd high holds the channel. The hold takes effect at once,
+  // asserts rst and opens every other switch, dsw among them, and closes
+  // nothing else, because dsw lets go of det 40 to 70 ns after its control
+  // falls and rst conducts some 30 ns after its own. The auto-zero, the short
+  // and the test plate's return wait for two rising edges, and the built
+  // order follows: az with short, then pre, then the clamps, then the hold
+  // tracking. In power-down the bias is turned off only
   // after that, and on the way out the bias filter is shorted (wake) and the
   // channel stays held until the bias has settled. The 2 us short returns
   // vbp from vdda and settles it, so the release follows the short at once.

@@ -58,12 +58,12 @@ module sequencer_bench;
   // release or a power-down's assertion, the bias turned off at the sixth
   // edge of a power-down, the filter short from the first edge after pd
   // falls, and frame 0 on the seventh edge after a reset's release or the
-  // fiftieth after pd falls.
+  // tenth after pd falls.
   localparam int ENTRY_STEPS   = 4;
   localparam int SLEEP_EDGE    = 6;
   localparam int WAKE_EDGES    = 8;
   localparam int RESET_FRAME   = 7;
-  localparam int PD_FRAME      = 50;
+  localparam int PD_FRAME      = 10;
 
   // --------------------------------------------------------------------------
   // Channel figures
