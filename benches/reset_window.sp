@@ -11,9 +11,11 @@ reset_window: reset asserted inside a window and inside a test frame
 * return two rising edges after the release, then pre) lies within the
 * microsecond over which det is judged against vref. The light is switched
 * off while det is held after the first reset, so the test frame is dark.
-* The test frame's figure is split where tp_hi rises: before it lies the
-* hand-over of det from the loop to rst, after it the plate's return from
-* vss to vref.
+* The test frame's figure is split where the sequencer raises tp_hi: before
+* it lies the hand-over of det from the loop to rst, after it the plate's
+* return from vss to vref. Both plate phases are read at the sequencer's
+* logic level, because the drivers hold tp_lo at a bias level and let tp_hi
+* rise slowly.
 
 .param vddd = 1.2
 .param half_scale = 0.375u
@@ -55,11 +57,11 @@ Xdut   vdda vddd 0 det vref ibias out over
 +      rssi_channel
 
 .nodeset v(xdut.xsh.h)=0.6 v(xdut.xsh.hs)=0.6 v(xdut.z)=0
-.save v(det) v(vref) v(vdda) v(xdut.tp_hi) v(xdut.tp_lo)
+.save v(det) v(vref) v(vdda) v(vddd) v(tp_hi_l) v(tp_lo_l)
 
 .control
 tran 2n 13.25u
-let half = v(vdda)[0] / 2
+let logic_half = v(vddd)[0] / 2
 let deviation = v(det) - v(vref)
 
 * half-scale window
@@ -71,8 +73,8 @@ print window_det_mv
 
 * test frame, split at the plate's return to vref
 let test_end = test_reset + 1u
-meas tran t_plate_low WHEN v(xdut.tp_lo)=$&half RISE=1
-meas tran t_plate_return WHEN v(xdut.tp_hi)=$&half RISE=1 FROM=$&test_reset
+meas tran t_plate_low WHEN v(tp_lo_l)=$&logic_half RISE=1
+meas tran t_plate_return WHEN v(tp_hi_l)=$&logic_half RISE=1 FROM=$&test_reset
 meas tran handover_high MAX deviation FROM=$&test_reset TO=$&t_plate_return
 meas tran handover_low  MIN deviation FROM=$&test_reset TO=$&t_plate_return
 meas tran plate_high MAX deviation FROM=$&t_plate_return TO=$&test_end
