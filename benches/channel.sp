@@ -7,7 +7,8 @@ channel: whole channel with its sequencer, 1 pF range
 * Frames 0 and 1 at 3/4 of full scale, frame 2 at full scale, frame 3 dark
 * and frame 4 at 20 nA. valid first rises after frame 1, the first window on
 * the range that the pins ask for. Cf is the corner's own two MIM units and
-* t the window between the level-shifted z clamp and sample edges.
+* t the window between the sequencer's clamp and sample edges, which the
+* sample line's delay keeps in place at out.
 
 .param vddd = 1.2
 .param three_quarters = 0.5625u
@@ -55,8 +56,8 @@ let gain_out = v(path_gain)[0]
 * The sample's first falling edge is the reset state's own, ahead of frame 0.
 
 * frame 0 after reset, valid still low, read where valid would end
-meas tran t_open0  WHEN v(xdut.clamp_z)=$&half FALL=1
-meas tran t_close0 WHEN v(xdut.sample)=$&half FALL=2
+meas tran t_open0  WHEN v(clamp_l)=$&logic_half FALL=1
+meas tran t_close0 WHEN v(sample_l)=$&logic_half FALL=2
 let t_zero0 = t_open0 + 5n
 let t_read0 = t_close0 + 1.248u
 meas tran out_zero0 FIND v(out) AT=$&t_zero0
@@ -66,8 +67,8 @@ let frame0_out_error_pct = 100 * ((out_read0 - out_zero0) / (gain_out * ideal0) 
 print frame0_out_error_pct
 
 * first reading under valid, frame 1
-meas tran t_first_open  WHEN v(xdut.clamp_z)=$&half FALL=2
-meas tran t_first_close WHEN v(xdut.sample)=$&half FALL=3
+meas tran t_first_open  WHEN v(clamp_l)=$&logic_half FALL=2
+meas tran t_first_close WHEN v(sample_l)=$&logic_half FALL=3
 meas tran t_first_valid WHEN v(valid)=$&logic_half RISE=1
 meas tran t_first_end   WHEN v(valid)=$&logic_half FALL=1
 meas tran valid_before_first MAX v(valid) FROM=0 TO=$&t_first_close
@@ -82,8 +83,8 @@ let first_valid_after_sample_ns = 1e9 * (t_first_valid - t_first_close)
 print first_valid_after_sample_ns
 
 * charge gain over the window of frame 1
-meas tran t_open  WHEN v(xdut.clamp_z)=$&half FALL=2
-meas tran t_close WHEN v(xdut.sample)=$&half FALL=3
+meas tran t_open  WHEN v(clamp_l)=$&logic_half FALL=2
+meas tran t_close WHEN v(sample_l)=$&logic_half FALL=3
 meas tran o_open  FIND v(xdut.o) AT=$&t_open
 meas tran o_close FIND v(xdut.o) AT=$&t_close
 let ideal = 0.5625e-6 * (t_close - t_open) / cf
@@ -112,8 +113,8 @@ let charge_gain_out_error_pct = 100 * ((out_final - out_zero) / (gain_out * idea
 print charge_gain_out_error_pct
 
 * frame 4 at 20 nA against the dark frame 3, both read at the end of valid
-meas tran t_open4  WHEN v(xdut.clamp_z)=$&half FALL=5
-meas tran t_close4 WHEN v(xdut.sample)=$&half FALL=6
+meas tran t_open4  WHEN v(clamp_l)=$&logic_half FALL=5
+meas tran t_close4 WHEN v(sample_l)=$&logic_half FALL=6
 meas tran t_dark_end WHEN v(valid)=$&logic_half FALL=3
 meas tran t_low_end  WHEN v(valid)=$&logic_half FALL=4
 let t_dark_read = t_dark_end - 2n

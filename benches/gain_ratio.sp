@@ -39,22 +39,22 @@ tran 5n 15.4u
 
 * change of o over each window, per second
 let half = v(vdda)[0] / 2
-meas tran t_open0  WHEN v(xdut.clamp_z)=$&half FALL=1
+meas tran t_open0  WHEN v(xdut.clamp)=$&half FALL=1
 meas tran t_close0 WHEN v(xdut.sample)=$&half FALL=1
 meas tran o_open0  FIND v(xdut.o) AT=$&t_open0
 meas tran o_close0 FIND v(xdut.o) AT=$&t_close0
 let step0 = (o_close0 - o_open0) / (t_close0 - t_open0)
-meas tran t_open1  WHEN v(xdut.clamp_z)=$&half FALL=2
+meas tran t_open1  WHEN v(xdut.clamp)=$&half FALL=2
 meas tran t_close1 WHEN v(xdut.sample)=$&half FALL=2
 meas tran o_open1  FIND v(xdut.o) AT=$&t_open1
 meas tran o_close1 FIND v(xdut.o) AT=$&t_close1
 let step1 = (o_close1 - o_open1) / (t_close1 - t_open1)
-meas tran t_open2  WHEN v(xdut.clamp_z)=$&half FALL=3
+meas tran t_open2  WHEN v(xdut.clamp)=$&half FALL=3
 meas tran t_close2 WHEN v(xdut.sample)=$&half FALL=3
 meas tran o_open2  FIND v(xdut.o) AT=$&t_open2
 meas tran o_close2 FIND v(xdut.o) AT=$&t_close2
 let step2 = (o_close2 - o_open2) / (t_close2 - t_open2)
-meas tran t_open3  WHEN v(xdut.clamp_z)=$&half FALL=4
+meas tran t_open3  WHEN v(xdut.clamp)=$&half FALL=4
 meas tran t_close3 WHEN v(xdut.sample)=$&half FALL=4
 meas tran o_open3  FIND v(xdut.o) AT=$&t_open3
 meas tran o_close3 FIND v(xdut.o) AT=$&t_close3

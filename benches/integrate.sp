@@ -40,7 +40,7 @@ Vrep  rep_drain 0 {vdd - 0.4}
 Xrep  rep_drain rep_gate vdda vdda sg13_hv_pmos w=120u l=2u ng=30
 
 .nodeset v(xdut.xsh.h)=0.6 v(xdut.xsh.hs)=0.6 v(xdut.z)=0
-.save v(det) v(vref) v(vdda) v(xdut.o) v(xdut.clamp_z) v(xdut.sample) v(xdut.xcore.rst_g) v(xdut.xcore.xamp_p1)
+.save v(det) v(vref) v(vdda) v(xdut.o) v(xdut.clamp) v(xdut.sample) v(xdut.xcore.rst_g) v(xdut.xcore.xamp_p1)
 .save @n.xrep.nsg13_hv_pmos[vdss]
 
 .control
@@ -48,10 +48,10 @@ tran 2n 9.2u
 let half = v(vdda)[0] / 2
 let deviation = v(det) - v(vref)
 
-* windows of frames 0 and 1, from the z clamp release to the sample opening
-meas tran t_open0  WHEN v(xdut.clamp_z)=$&half FALL=1
+* windows of frames 0 and 1, from the x clamp release to the sample opening
+meas tran t_open0  WHEN v(xdut.clamp)=$&half FALL=1
 meas tran t_close0 WHEN v(xdut.sample)=$&half  FALL=1
-meas tran t_open1  WHEN v(xdut.clamp_z)=$&half FALL=2
+meas tran t_open1  WHEN v(xdut.clamp)=$&half FALL=2
 meas tran t_close1 WHEN v(xdut.sample)=$&half  FALL=2
 meas tran dark_high MAX deviation FROM=$&t_open0 TO=$&t_close0
 meas tran dark_low  MIN deviation FROM=$&t_open0 TO=$&t_close0

@@ -38,17 +38,17 @@ Xdut   vdda vddd 0 det vref ibias out
 +      rssi_channel
 
 .nodeset v(xdut.xsh.h)=0.6 v(xdut.xsh.hs)=0.6 v(xdut.z)=0
-.save v(out) v(vdda) v(xdut.clamp_z) v(xdut.sample)
+.save v(out) v(vddd) v(clamp_l) v(sample_l)
 
 .control
 tran 5n 16.6u
-let half = v(vdda)[0] / 2
+let logic_half = v(vddd)[0] / 2
 
-* windows of frames 1 to 3, at the level-shifted edges
-meas tran t_open_dark WHEN v(xdut.clamp_z)=$&half FALL=2
-meas tran t_close_dark WHEN v(xdut.sample)=$&half FALL=2
-meas tran t_open_full WHEN v(xdut.clamp_z)=$&half FALL=4
-meas tran t_close_full WHEN v(xdut.sample)=$&half FALL=4
+* windows of frames 1 to 3, at the clamp and sample phases' edges
+meas tran t_open_dark WHEN v(clamp_l)=$&logic_half FALL=2
+meas tran t_close_dark WHEN v(sample_l)=$&logic_half FALL=2
+meas tran t_open_full WHEN v(clamp_l)=$&logic_half FALL=4
+meas tran t_close_full WHEN v(sample_l)=$&logic_half FALL=4
 let window_dark_ns = 1e9 * (t_close_dark - t_open_dark)
 let window_full_ns = 1e9 * (t_close_full - t_open_full)
 print window_dark_ns window_full_ns

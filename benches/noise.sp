@@ -13,6 +13,7 @@ noise: input-referred noise estimate, 1 pF range
 .param vddd = 1.2
 .param inject_gate = 0
 .param inject_det = 0
+.param clamp_closed = 0
 
 .include bench_env.inc
 .include ../cells/rssi_channel.spice
@@ -26,8 +27,8 @@ Ipd    det 0 DC 0 AC 1
 Vaz    az_s      0 DC 0       PULSE({vddd} 0 0.875u 2n 2n 2623n 4u)
 Vrst   rst_s     0 DC 0       PULSE({vddd} 0 1.000u 2n 2n 2373n 4u)
 Vthi   tp_hi_s   0 DC 0       PULSE({vddd} 0 1.000u 2n 2n 2498n 4u)
-Vcl    clamp_s   0 DC 0       PULSE({vddd} 0 1.000u 2n 2n 2748n 4u)
-Vclz   clamp_z_s 0 DC 0       PULSE(0 {vddd} 0.625u 2n 2n 623n 4u)
+Vcl    clamp_s   0 DC {vddd * clamp_closed} PULSE({vddd} 0 1.250u 2n 2n 2498n 4u)
+Vclz   clamp_z_s 0 DC 0       PULSE(0 {vddd} 0.625u 2n 2n 498n 4u)
 Vsam   sample_s  0 DC {vddd}  PULSE(0 {vddd} 0.750u 2n 2n 2498n 4u)
 Vdsw   dsw_s     0 DC {vddd}  PULSE(0 {vddd} 0.750u 2n 2n 2623n 4u)
 Vsht   short_s   0 DC 0       PULSE(0 {vddd} 3.500u 2n 2n 123n 4u)
@@ -98,6 +99,15 @@ noise v(out) ipd dec 20 1 1g
 setplot noise3
 wrdata output_noise.txt onoise_spectrum
 
+* noise at x and the hold's transfer from x to z, for the window's first
+* sample, which the x clamp takes through its own band
+noise v(xsh.x) ipd dec 20 1 1g
+setplot noise5
+wrdata x_noise.txt onoise_spectrum
+ac dec 20 1 1g
+let hold = v(z) / v(xsh.x)
+wrdata hold_transfer.txt hold
+
 * gains from the photocurrent, 10 kHz
 ac lin 1 10k 10k
 let x_ratio = mag(v(xsh.x) / v(o))
@@ -107,6 +117,15 @@ let out_ratio = mag(v(out) / v(o))
 let gate_ratio = mag(v(amp_in) / v(det))
 let out_per_coulomb = mag(v(out)) * 2 * pi * 10e3
 print x_ratio h_ratio z_ratio out_ratio gate_ratio out_per_coulomb
+
+* x against o with the x clamp closed
+alterparam clamp_closed = 1
+reset
+ac dec 20 1 1g
+let clamped = v(xsh.x) / v(o)
+wrdata clamp_transfer.txt clamped
+alterparam clamp_closed = 0
+reset
 
 * residues of charges put on the gate and on det before the window
 tran 2n 3.2u

@@ -84,8 +84,8 @@ print recovery_4x_mv recovery_8x_mv
 * the whole reset that follows the overload.
 meas tran t_sample_3 WHEN v(xdut.sample)=$&half FALL=5
 meas tran t_sample_5 WHEN v(xdut.sample)=$&half FALL=7
-meas tran t_window_5 WHEN v(xdut.clamp_z)=$&half FALL=6
-meas tran t_window_7 WHEN v(xdut.clamp_z)=$&half FALL=8
+meas tran t_window_5 WHEN v(xdut.clamp)=$&half FALL=6
+meas tran t_window_7 WHEN v(xdut.clamp)=$&half FALL=8
 
 * o at the sample and at its highest
 meas tran o_at_sample_4x FIND v(xdut.o) WHEN v(xdut.sample)=$&half FALL=6

@@ -10,8 +10,8 @@
 Vaz    az_s      0 PULSE({vddd} 0 0.875u 2n 2n 2623n 4u)
 Vrst   rst_s     0 PULSE({vddd} 0 1.000u 2n 2n 2373n 4u)
 Vthi   tp_hi_s   0 PULSE({vddd} 0 1.000u 2n 2n 2498n 4u)
-Vcl    clamp_s   0 PULSE({vddd} 0 1.000u 2n 2n 2748n 4u)
-Vclz   clamp_z_s 0 PULSE(0 {vddd} 0.625u 2n 2n 623n 4u)
+Vcl    clamp_s   0 PULSE({vddd} 0 1.250u 2n 2n 2498n 4u)
+Vclz   clamp_z_s 0 PULSE(0 {vddd} 0.625u 2n 2n 498n 4u)
 Vsam   sample_s  0 PULSE(0 {vddd} 0.750u 2n 2n 2498n 4u)
 Vdsw   dsw_s     0 PULSE(0 {vddd} 0.750u 2n 2n 2623n 4u)
 Vsht   short_s   0 PULSE(0 {vddd} 3.500u 2n 2n 123n 4u)

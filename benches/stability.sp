@@ -11,22 +11,22 @@ stability: loop gain in the reset states and in integration
 * schematic, with the bottom-plate and wire loads that extraction of the
 * drawn core gives (about 12 fF a unit).
 * Each state of the frame in which the amplifier is in a loop gets its own
-* run: integration, and four reset states that differ in what holds fb and
-* whether x is clamped.
+* run: integration with x floating and with x clamped, and four reset states
+* that differ in what holds fb and whether x is clamped.
 
 .param range_index = 0
 .param vddd = 1.2
 .param mode = 0
 
 * switch levels of each mode, in the order integrate, end of reset, short,
-* recharge with x floating, recharge with x clamped
-.param az_on    = {mode >= 1}
-.param rst_on   = {mode >= 1}
-.param dsw_on   = {mode <= 1}
+* recharge with x floating, recharge with x clamped, integrate with x clamped
+.param az_on    = {mode >= 1 && mode <= 4}
+.param rst_on   = {mode >= 1 && mode <= 4}
+.param dsw_on   = {mode <= 1 || mode == 5}
 .param short_on = {mode == 2}
-.param pre_on   = {mode >= 3}
-.param clamp_on = {mode == 1 || mode == 4}
-.param sample_on = {mode <= 1}
+.param pre_on   = {mode == 3 || mode == 4}
+.param clamp_on = {mode == 1 || mode == 4 || mode == 5}
+.param sample_on = {mode <= 1 || mode == 5}
 
 .include bench_env.inc
 .include ../cells/ctia_amp.spice
@@ -101,7 +101,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 set index = 0
-foreach name integrate reset_end reset_short reset_recharge reset_clamped
+foreach name integrate reset_end reset_short reset_recharge reset_clamped integrate_clamped
   alterparam mode = $index
   reset
   alter @vprobe[acmag] = 1

@@ -50,9 +50,9 @@ tran 2n 12.6u
 let half = v(vdda)[0] / 2
 
 * change of o over the dark and the test window
-meas tran t_open_dark WHEN v(xdut.clamp_z)=$&half FALL=2
+meas tran t_open_dark WHEN v(xdut.clamp)=$&half FALL=2
 meas tran t_close_dark WHEN v(xdut.sample)=$&half FALL=2
-meas tran t_open_test WHEN v(xdut.clamp_z)=$&half FALL=3
+meas tran t_open_test WHEN v(xdut.clamp)=$&half FALL=3
 meas tran t_close_test WHEN v(xdut.sample)=$&half FALL=3
 meas tran o_open_dark FIND v(xdut.o) AT=$&t_open_dark
 meas tran o_close_dark FIND v(xdut.o) AT=$&t_close_dark

@@ -39,13 +39,20 @@ Xbthi  tp_hi_b   tp_hi_l   vddd vss  sg13g2_buf_1
 Xbtlo  tp_lo_b   tp_lo_l   vddd vss  sg13g2_buf_1
 Xbcl   clamp_b   clamp_l   vddd vss  sg13g2_buf_1
 Xbclz  clamp_z_b clamp_z_l vddd vss  sg13g2_buf_1
-Xbsam  sample_b  sample_l  vddd vss  sg13g2_buf_1
+Xbsam  sample_a  sample_l  vddd vss  sg13g2_buf_1
 Xbdsw  dsw_b     dsw_l     vddd vss  sg13g2_buf_1
 Xbsht  short_b   short_l   vddd vss  sg13g2_buf_1
 Xbpre  pre_b     pre_l     vddd vss  sg13g2_buf_1
 Xbenb  en_b_b    en_b_l    vddd vss  sg13g2_buf_1
 Xbenc  en_c_b    en_c_l    vddd vss  sg13g2_buf_1
 Xbend  en_d_b    en_d_l    vddd vss  sg13g2_buf_1
+
+* sample delay
+* The hold follows x with a lag of about 17 ns, so the sample opens about as
+* much after its phase and the held value is o at the sequencer's edge.
+XRsd   sample_a  sample_r  vss  rppd w=0.5u l=96u              ; 50 kOhm
+XCsd   sample_r  vss       cap_cmim w=18.2u l=18.2u             ; 0.5 pF, with XRsd 17 ns to vddd/2
+Xbsd   sample_b  sample_r  vddd vss  sg13g2_buf_1
 
 Xlaz   az_b      az      az_n      vdda vddd vss  level_shifter
 Xlrst  rst_b     rst     rst_n     vdda vddd vss  level_shifter

@@ -12,30 +12,30 @@
 * ----------------------------------------------------------------------------
 
 * Cls, bottom plates on o
+* o drives Cls at its own slope while x is clamped in the first 250 ns of
+* the ramp, and det steps by that current over the amplifier's gm when the
+* clamp lets go, so Cls is kept to six units.
 Xcls1     x    o    cap_cmim w=18.2u l=18.2u          ; 0.5 pF unit
 Xcls2     x    o    cap_cmim w=18.2u l=18.2u          ; 0.5 pF unit
 Xcls3     x    o    cap_cmim w=18.2u l=18.2u          ; 0.5 pF unit
 Xcls4     x    o    cap_cmim w=18.2u l=18.2u          ; 0.5 pF unit
 Xcls5     x    o    cap_cmim w=18.2u l=18.2u          ; 0.5 pF unit
 Xcls6     x    o    cap_cmim w=18.2u l=18.2u          ; 0.5 pF unit
-Xcls7     x    o    cap_cmim w=18.2u l=18.2u          ; 0.5 pF unit
-Xcls8     x    o    cap_cmim w=18.2u l=18.2u          ; 0.5 pF unit
 Xcpb_ls1  o    vss  cparasitic c=25f                  ; bottom plate, estimated
 Xcpb_ls2  o    vss  cparasitic c=25f                  ; bottom plate, estimated
 Xcpb_ls3  o    vss  cparasitic c=25f                  ; bottom plate, estimated
 Xcpb_ls4  o    vss  cparasitic c=25f                  ; bottom plate, estimated
 Xcpb_ls5  o    vss  cparasitic c=25f                  ; bottom plate, estimated
 Xcpb_ls6  o    vss  cparasitic c=25f                  ; bottom plate, estimated
-Xcpb_ls7  o    vss  cparasitic c=25f                  ; bottom plate, estimated
-Xcpb_ls8  o    vss  cparasitic c=25f                  ; bottom plate, estimated
 
 * x clamp
-* x floats up to about 0.2 V below vss from the reset edge of o until this
-* clamp closes, so no current flows through the resistor into the junction.
-* The 25 ns constant settles the step that o takes when the reference switch
-* opens before the clamp is released.
-XRxc      x    xc     vss  rppd w=0.5u l=9u                 ; 4.7 kOhm, with the switch 6.2 kOhm x Cls = 25 ns
-XMxc      xc   clamp  vss  vss  sg13_hv_nmos w=1u l=0.45u   ; 1.5 kOhm on, small injection into x
+* Its release opens the window. z is released while x is still clamped, so
+* h's reference and x's start are taken at the same level and the window
+* starts without the hold's lag. With no series resistor (5 ns with Cls) x
+* and h settle from the reference release before z lets go. x floats about
+* 0.2 V below vss from the reset edge of o until the clamp closes, after o
+* has returned.
+XMxc      x    clamp  vss  vss  sg13_hv_nmos w=1u l=0.45u   ; 1.5 kOhm on, small injection into x
 
 * ----------------------------------------------------------------------------
 * First follower
@@ -54,9 +54,8 @@ Xcnw1     s1   vss  cparasitic c=25f                             ; SF1 n-well, e
 
 * Ch + C2 must settle from the sample closing to the z clamp release after a
 * bright frame. SF1's 1/gm already gives 21 ns on 8 pF, so the series
-* resistor is kept small. h lags x by that constant with z clamped and by
-* about half of it once z floats, which stretches the window for a ramp by
-* the difference, so SF1 runs at 20 uA to keep it near 0.5 %.
+* resistor is kept small. With z floating h lags x by about 17 ns, which the
+* delay of the sample line in the channel's drivers puts back.
 * The gates take about 10 ns to switch through their resistors: a faster
 * edge kicked s1 and, through SF1, x and Cls, o and det by about 1 mV.
 XRsg      sample   sample_g  vss  rhigh w=0.5u l=100u

@@ -36,7 +36,7 @@ module rssi_channel_model #(
   real    last_current;
   real    last_time;      // ns
   logic   window;
-  logic   clamp_z_was;
+  logic   clamp_was;
   integer noise_state;
 
   // --------------------------------------------------------------------------
@@ -76,7 +76,7 @@ module rssi_channel_model #(
     last_current = 0.0;
     last_time    = 0.0;
     window       = 1'b0;
-    clamp_z_was  = 1'b0;
+    clamp_was    = 1'b0;
     noise_state  = seed;
     out          = dark_level;
   end
@@ -88,18 +88,20 @@ module rssi_channel_model #(
   always @(photo_current)
     integrate_to_now();
 
-  // The window opens only on a real fall of clamp_z, not on the unknown
-  // that every phase leaves before the sequencer's reset.
-  always @(clamp_z) begin
-    if (clamp_z === 1'b1) begin
+  always @(clamp_z)
+    if (clamp_z === 1'b1)
       out = dark_level;
-    end else if (clamp_z === 1'b0 && clamp_z_was === 1'b1) begin
+
+  // The window opens only on a real fall of clamp, not on the unknown that
+  // every phase leaves before the sequencer's reset.
+  always @(clamp) begin
+    if (clamp === 1'b0 && clamp_was === 1'b1) begin
       last_current = photo_current;
       last_time    = $realtime;
       charge       = 0.0;
       window       = 1'b1;
     end
-    clamp_z_was = clamp_z;
+    clamp_was = clamp;
   end
 
   always @(posedge tp_lo)

@@ -65,10 +65,10 @@ module rssi_model_top #(
     photo_current = 0.0;
     #100 rst_n = 1'b1;
 
-    @(negedge clamp_z);
+    @(negedge clamp);
     @(negedge sample);
     photo_current = full_scale;
-    @(negedge clamp_z);
+    @(negedge clamp);
     window_open = $realtime;
     @(negedge sample);
     window_close = $realtime;

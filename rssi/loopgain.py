@@ -50,6 +50,7 @@ def margin_from_files(folder, mode):
     return phase_margin(frequency, gain), abs(gain[0])
 
 
+INTEGRATE_STATES = ("integrate", "integrate_clamped")
 RESET_STATES = ("reset_end", "reset_short", "reset_recharge", "reset_clamped")
 
 
@@ -63,14 +64,20 @@ def worst_margin(margins):
 
 def main():
     folder = run_folder()
+    integrate_margins = {}
     reset_margins = {}
-    for mode in ("integrate",) + RESET_STATES:
+    for mode in INTEGRATE_STATES + RESET_STATES:
         (margin, unity), low_gain = margin_from_files(folder, mode)
-        print(f"pm_{mode}_deg = {margin:.3f}")
         print(f"unity_{mode}_mhz = {unity / 1e6:.3f}")
         print(f"low_gain_{mode}_db = {20 * np.log10(low_gain):.2f}")
         if mode in RESET_STATES:
+            print(f"pm_{mode}_deg = {margin:.3f}")
             reset_margins[mode] = margin
+        else:
+            integrate_margins[mode] = margin
+    name, margin = worst_margin(integrate_margins)
+    print(f"pm_integrate_deg = {margin:.3f}")
+    print(f"worst_integrate_state = {INTEGRATE_STATES.index(name)}")
     name, margin = worst_margin(reset_margins)
     print(f"pm_reset_deg = {margin:.3f}")
     print(f"worst_reset_state = {RESET_STATES.index(name)}")

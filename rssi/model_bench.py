@@ -24,7 +24,7 @@ MODEL_FILES  = [ROOT / "rtl" / "rssi_sequencer.sv",
 # Fixed parameters
 # ----------------------------------------------------------------------------
 
-# the frame's window, from the z clamp release to the sample opening
+# the frame's window, from the x clamp release to the end of the sample phase
 WINDOW      = 2.0e-6
 FULL_SCALE  = 0.75e-6
 VREF        = 1.0
@@ -34,7 +34,7 @@ OUT_HIGH    = 2.48
 
 # Fixed from the noise bench's estimates at each corner rather than run
 # here, because .noise and its three transients take longer than the rest.
-NOISE_ELECTRONS = {"typical": 661.0, "slow": 614.0, "fast": 701.0}
+NOISE_ELECTRONS = {"typical": 723.0, "slow": 661.0, "fast": 772.0}
 
 # windows that differ from 2 us by more than this are a misread edge
 WINDOW_TOLERANCE = 20e-9

@@ -51,8 +51,8 @@ module rssi_sequencer (
     schedule[RST]     = in_phase(half, 27, 8);
     schedule[TP_HI]   = in_phase(half, 28, 8);
     schedule[TP_LO]   = in_phase(half, 14, 24);
-    schedule[CLAMP]   = in_phase(half, 30, 8);
-    schedule[CLAMP_Z] = in_phase(half, 5,  10);
+    schedule[CLAMP]   = in_phase(half, 30, 10);
+    schedule[CLAMP_Z] = in_phase(half, 5,  9);
     schedule[SAMPLE]  = in_phase(half, 6,  26);
     schedule[DSW]     = in_phase(half, 6,  27);
     schedule[SHORT]   = in_phase(half, 28, 29);

@@ -41,8 +41,8 @@ module sequencer_bench;
     phase_row(DSW,     "dsw",     0.750, 3.375);
     phase_row(SHORT,   "short",   3.500, 3.625);
     phase_row(PRE,     "pre",     3.625, 0.625);
-    phase_row(CLAMP,   "clamp",   3.750, 1.000);
-    phase_row(CLAMP_Z, "clamp_z", 0.625, 1.250);
+    phase_row(CLAMP,   "clamp",   3.750, 1.250);
+    phase_row(CLAMP_Z, "clamp_z", 0.625, 1.125);
     phase_row(SAMPLE,  "sample",  0.750, 3.250);
     phase_row(TP_LO,   "tp_lo",   1.750, 3.000);
     phase_row(VALID,   "valid",   3.375, 0.500);
@@ -75,7 +75,7 @@ module sequencer_bench;
 
   real window;
 
-  initial window = 1.0e-12 * (stop_at[SAMPLE] - stop_at[CLAMP_Z]);
+  initial window = 1.0e-12 * (stop_at[SAMPLE] - stop_at[CLAMP]);
 
   function automatic real feedback(input int range);
     return 2.0 * UNIT * (1 << range);
