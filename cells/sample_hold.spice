@@ -28,6 +28,11 @@ Xcpb_ls4  o    vss  cparasitic c=25f                  ; bottom plate, estimated
 Xcpb_ls5  o    vss  cparasitic c=25f                  ; bottom plate, estimated
 Xcpb_ls6  o    vss  cparasitic c=25f                  ; bottom plate, estimated
 
+* o load of the two units taken out of Cls
+* The margin of the reset loop while fb is shorted to o and x floats rests
+* on the load of o, which the bottom plates of Cls gave.
+Xco       o    vss  cap_cmim w=5.7u l=5.7u            ; 50 fF
+
 * x clamp
 * Its release opens the window. z is released while x is still clamped, so
 * h's reference and x's start are taken at the same level and the window
