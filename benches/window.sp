@@ -52,13 +52,10 @@ Xdut   vdda vddd 0 det vref ibias out
 +      rssi_channel
 
 .nodeset v(xdut.xsh.h)=0.6 v(xdut.xsh.hs)=0.6 v(xdut.z)=0
-.save v(out) v(xdut.o) v(det) v(vdda) v(xdut.xsh.x) v(xdut.xsh.h) v(xdut.z)
+.save v(out)
 
 .control
 tran 2n 16.6u
-set wr_singlescale
-set wr_vecnames
-wrdata window_frames.txt v(xdut.o) v(out) v(det) v(xdut.xsh.x) v(xdut.xsh.h) v(xdut.z)
 
 * out before each window and where valid would end
 meas tran zero_constant FIND v(out) AT=5.248u
