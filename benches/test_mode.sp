@@ -24,13 +24,13 @@ test_mode: charge-injection test step against a dark frame
 .include ../cells/rssi_channel.spice
 
 * range lines, and the test plate in frame 2
-* The plate is pulled down from 1.75 us to 3.5 us of the frame, past the
-* sample opening and the reference switch, so the charge that its switch
-* releases at turn-off never reaches the reading.
+* The plate is pulled down from 1.75 us to 3.375 us of the frame, past the
+* sample opening, so the charge that its switch releases at turn-off never
+* reaches the reading.
 Venb   en_b_s  0 {vddd * (range_index >= 1)}
 Venc   en_c_s  0 {vddd * (range_index >= 2)}
 Vend   en_d_s  0 {vddd * (range_index >= 3)}
-Vtlo   tp_lo_s 0 PULSE(0 {vddd} 9.750u 2n 2n 1748n 12u)
+Vtlo   tp_lo_s 0 PULSE(0 {vddd} 9.750u 2n 2n 1623n 12u)
 Renb   en_b_s  en_b_l  50
 Renc   en_c_s  en_c_l  50
 Rend   en_d_s  en_d_l  50
@@ -54,9 +54,9 @@ let half = v(vdda)[0] / 2
 let logic_half = v(vddd)[0] / 2
 
 * change of o over the dark and the test window
-meas tran t_open_dark WHEN v(xdut.clamp_z)=$&half FALL=2
+meas tran t_open_dark WHEN v(xdut.clamp)=$&half FALL=2
 meas tran t_close_dark WHEN v(xdut.sample)=$&half FALL=2
-meas tran t_open_test WHEN v(xdut.clamp_z)=$&half FALL=3
+meas tran t_open_test WHEN v(xdut.clamp)=$&half FALL=3
 meas tran t_close_test WHEN v(xdut.sample)=$&half FALL=3
 meas tran o_open_dark FIND v(xdut.o) AT=$&t_open_dark
 meas tran o_close_dark FIND v(xdut.o) AT=$&t_close_dark

@@ -20,7 +20,7 @@ Xdrv   vdda vddd vss vbp trip
 Xbias  ibias vbp vcp vcn sleep sleep_n wake wake_n vdda vss  bias_mirror
 Xcore  det o vref amp_in az rst tp_hi tp_lo en_b en_b_n en_c en_c_n en_d en_d_n
 +      dsw short pre vcn vcp vbp vdda vss  integrator_core
-Xsh    o z clamp clamp_z sample sample_n vbp vdda vss  sample_hold
+Xsh    o z clamp clamp_z sample sample_n trip vbp vdda vss  sample_hold
 Xout   z out vbp vdda vss  output_buffer
 Xgrd   det vref arm vbp trip over vdda vddd vss  overload_guard
 
@@ -44,7 +44,7 @@ Xbthi  tp_hi_b   tp_hi_l   vddd vss  sg13g2_buf_1
 Xbtlo  tp_lo_b   tp_lo_l   vddd vss  sg13g2_buf_1
 Xbcl   clamp_b   clamp_l   vddd vss  sg13g2_buf_1
 Xbclz  clamp_z_b clamp_z_l vddd vss  sg13g2_buf_1
-Xbsam  sample_b  sample_l  vddd vss  sg13g2_buf_1
+Xbsam  sample_a  sample_l  vddd vss  sg13g2_buf_1
 Xbdsw  dsw_b     dsw_l     vddd vss  sg13g2_buf_1
 Xbsht  short_b   short_l   vddd vss  sg13g2_buf_1
 Xbpre  pre_b     pre_l     vddd vss  sg13g2_buf_1
@@ -53,6 +53,13 @@ Xbenc  en_c_b    en_c_l    vddd vss  sg13g2_buf_1
 Xbend  en_d_b    en_d_l    vddd vss  sg13g2_buf_1
 Xbslp  sleep_b   sleep_l   vddd vss  sg13g2_buf_1
 Xbwak  wake_b    wake_l    vddd vss  sg13g2_buf_1
+
+* sample delay
+* The hold follows x with a lag of about 17 ns, so the sample opens about as
+* much after its phase and the held value is o at the sequencer's edge.
+XRsd   sample_a  sample_r  vss  rppd w=0.5u l=96u              ; 50 kOhm
+XCsd   sample_r  vss       cap_cmim w=18.2u l=18.2u             ; 0.5 pF, with XRsd 17 ns to vddd/2
+Xbsd   sample_b  sample_r  vddd vss  sg13g2_buf_1
 
 Xlaz   az_b      az      az_n      vdda vddd vss  level_shifter
 Xlrst  rst_b     rst     rst_n     vdda vddd vss  level_shifter
