@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL := build/signoff/rssi.sim.channel/spec/channel/typical
 PYTHON  ?= python3
 
-.PHONY: all channel figures logic unit test signoff clean
+.PHONY: all channel figures overload-figure logic unit test signoff clean
 all: rtl layout
 
 include rtl/Makefile.inc
@@ -24,6 +24,13 @@ channel: rtl
 
 # frame timing figure of the datasheet, from a run of the sequencer
 figures: doc/frame_timing.png
+
+# overload transfer of the datasheet, from the overload bench at the typical
+# corner on ranges 0 and 3
+OVERLOAD := build/overload
+overload-figure: rtl
+	signoff sim $(CONFIG) overload --corner typical --at range_index=0,3 -j 2 --out $(OVERLOAD)
+	PYTHONPATH=. $(PYTHON) scripts/plot_overload.py $(OVERLOAD)/spec/overload typical doc/overload_transfer.png
 
 doc/frame_timing.png: rtl/rssi_sequencer.sv scripts/timing_dump.sv scripts/plot_timing.py
 	$(PYTHON) scripts/plot_timing.py $@

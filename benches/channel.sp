@@ -13,7 +13,7 @@ channel: whole channel with its sequencer, 1 pF range
 .param vddd = 1.2
 .param three_quarters = 0.5625u
 .param low_current = 20n
-.param output_path_gain = 0.985
+.param output_path_gain = 0.976
 
 .include bench_env.inc
 .include clock_drive.inc
@@ -29,9 +29,9 @@ Rten   test_en_s test_en 50
 
 * currents change while det is held, after each frame's sample
 Ipd    det 0 PWL(0 0 0.2u 0 0.21u {three_quarters}
-+               9.76u {three_quarters} 9.77u 0.75u
-+               13.76u 0.75u 13.77u 0
-+               17.76u 0 17.77u {low_current})
++               10.51u {three_quarters} 10.52u 0.75u
++               14.51u 0.75u 14.52u 0
++               18.51u 0 18.52u {low_current})
 
 Vunit  unit_pf 0 {1e12 * mim_unit}
 Vgain  path_gain 0 {output_path_gain}
@@ -43,7 +43,7 @@ Xdut   vdda vddd 0 det vref ibias out over
 .nodeset v(xdut.z)=0
 
 .control
-tran 2n 22.4u
+tran 2n 23.15u
 set wr_singlescale
 set wr_vecnames
 wrdata frame.txt v(xdut.o) v(det) v(out) v(valid)
@@ -57,7 +57,7 @@ let gain_out = v(path_gain)[0]
 * belong to the reset, ahead of frame 0.
 
 * frame 0 after reset, valid still low, read where valid would end
-meas tran t_open0  WHEN v(clamp_l)=$&logic_half FALL=2
+meas tran t_open0  WHEN v(clamp_l)=$&logic_half FALL=1
 meas tran t_close0 WHEN v(sample_l)=$&logic_half FALL=3
 let t_zero0 = t_open0 + 5n
 let t_read0 = t_close0 + 1.248u
@@ -68,7 +68,7 @@ let frame0_out_error_pct = 100 * ((out_read0 - out_zero0) / (gain_out * ideal0) 
 print frame0_out_error_pct
 
 * first reading under valid, frame 1
-meas tran t_first_open  WHEN v(clamp_l)=$&logic_half FALL=3
+meas tran t_first_open  WHEN v(clamp_l)=$&logic_half FALL=2
 meas tran t_first_close WHEN v(sample_l)=$&logic_half FALL=4
 meas tran t_first_valid WHEN v(valid)=$&logic_half RISE=1
 meas tran t_first_end   WHEN v(valid)=$&logic_half FALL=1
@@ -84,7 +84,7 @@ let first_valid_after_sample_ns = 1e9 * (t_first_valid - t_first_close)
 print first_valid_after_sample_ns
 
 * charge gain over the window of frame 1
-meas tran t_open  WHEN v(clamp_l)=$&logic_half FALL=3
+meas tran t_open  WHEN v(clamp_l)=$&logic_half FALL=2
 meas tran t_close WHEN v(sample_l)=$&logic_half FALL=4
 meas tran o_open  FIND v(xdut.o) AT=$&t_open
 meas tran o_close FIND v(xdut.o) AT=$&t_close
@@ -114,7 +114,7 @@ let charge_gain_out_error_pct = 100 * ((out_final - out_zero) / (gain_out * idea
 print charge_gain_out_error_pct
 
 * frame 4 at 20 nA against the dark frame 3, both read at the end of valid
-meas tran t_open4  WHEN v(clamp_l)=$&logic_half FALL=6
+meas tran t_open4  WHEN v(clamp_l)=$&logic_half FALL=5
 meas tran t_close4 WHEN v(sample_l)=$&logic_half FALL=7
 meas tran t_dark_end WHEN v(valid)=$&logic_half FALL=3
 meas tran t_low_end  WHEN v(valid)=$&logic_half FALL=4
@@ -129,6 +129,6 @@ print function_low_error_pct
 * o at the full-scale sample, lowest x and z over the full-scale frame and its reset
 meas tran t_full_close WHEN v(xdut.sample)=$&half FALL=5
 meas tran o_at_sample FIND v(xdut.o) AT=$&t_full_close
-meas tran x_low MIN v(xdut.xsh.x) FROM=9.76u TO=14u
-meas tran z_low MIN v(xdut.z) FROM=9.76u TO=14u
+meas tran x_low MIN v(xdut.xsh.x) FROM=10.51u TO=14.75u
+meas tran z_low MIN v(xdut.z) FROM=10.51u TO=14.75u
 .endc

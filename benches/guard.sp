@@ -26,7 +26,7 @@ Rref   vref_s vref 100
 Cref   vref   0 100p
 Ibias  vdda ibias 5u
 Rbias  vdda ibias 50meg
-Xbias  ibias vbp vcp vcn vdda 0  bias_mirror
+Xbias  ibias vbp vcp vcn 0 vdda 0 vdda vdda 0  bias_mirror
 
 * arm: high from 0.2 us, and a clear at 1.5 us
 Varm   arm_s  0 PWL(0 0 0.2u 0 0.202u {vdd} 1.5u {vdd} 1.502u 0)

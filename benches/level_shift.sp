@@ -7,13 +7,13 @@ level_shift: every switch-line shifter of the channel, both edges
 * Each shifter is driven by its own sg13g2_buf_1 and loads its own switch
 * line, as placed in channel_drivers. Range 3 and test frames are requested
 * from the start and both are dropped during frame 1, so the range lines rise
-* at the take of frame 0 (5.385 us) and fall at the take of frame 1
-* (9.385 us), and tp_lo pulses once in frame 1. The run stops after the clamp
+* at the take of frame 0 (6.135 us) and fall at the take of frame 1
+* (10.135 us), and tp_lo pulses once in frame 1. The run stops after the clamp
 * edge that follows the second take. The post script pairs every driver edge
 * with the flip of out and out_n.
 
 .param vddd = 1.2
-.param drop = 6u
+.param drop = 6.75u
 
 .include bench_env.inc
 .include clock_drive.inc
@@ -38,7 +38,7 @@ Xdut   vdda vddd 0 det vref ibias out over
 .nodeset v(xdut.xsh.h)=0.6 v(xdut.xsh.hs)=0.6 v(xdut.z)=0
 
 .control
-tran 0.5n 9.7u
+tran 0.5n 10.45u
 
 * driver, out and out_n of every switch line
 * out_n of sample and of the range lines leaves channel_drivers and so

@@ -49,11 +49,12 @@ Vend   en_d_l    0 0
 Vslp   sleep_l   0 0
 Vwake  wake_l    0 0
 
-Xdrv   vdda vddd 0
+* no guard: its trip input rests low
+Xdrv   vdda vddd 0 vbp 0
 +      az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l
 +      sleep_l wake_l
 +      az rst tp_hi tp_lo clamp clamp_z sample sample_n dsw short pre en_b en_b_n en_c en_c_n en_d en_d_n
-+      sleep sleep_n wake wake_n
++      arm sleep sleep_n wake wake_n xup
 +      channel_drivers
 
 * the channel's analog path, 1 pF range

@@ -14,7 +14,9 @@ overload: guarded frames up to 10 times full scale, flag and recovery
 .param vddd = 1.2
 .param full_scale = {0.75u * pow(2, range_index)}
 .param frame = 4u
-.param first_frame = 1.76u
+.param first_frame = 2.51u
+
+.csparam frame_start = {first_frame}
 
 .include bench_env.inc
 .include clock_drive.inc
@@ -52,7 +54,7 @@ Xdut   vdda vddd 0 det vref ibias out over
 .save v(det) v(vref) v(out) v(valid) v(overrange) v(vdda) v(vddd)
 
 .control
-tran 2n 30.3u
+tran 2n 31.05u
 let logic_half = v(vddd)[0] / 2
 let below = v(vref) - v(det)
 
@@ -89,7 +91,7 @@ let overload_flag_errors = raised_in_range + missed_overload
 print overload_flag_errors
 
 * lowest det and det below vref, each frame with the reset at its end
-let t_frame1 = 1.76u + 4u
+let t_frame1 = frame_start + 4u
 let t_frame2 = t_frame1 + 4u
 let t_frame3 = t_frame2 + 4u
 let t_frame4 = t_frame3 + 4u
@@ -100,7 +102,7 @@ meas tran det_low_full MIN v(det) FROM=$&t_frame2 TO=$&t_frame3
 meas tran det_low_2x MIN v(det) FROM=$&t_frame3 TO=$&t_frame4
 meas tran det_low_4x MIN v(det) FROM=$&t_frame4 TO=$&t_frame5
 meas tran det_low_10x MIN v(det) FROM=$&t_frame5 TO=$&t_frame6
-meas tran det_low_half_after MIN v(det) FROM=$&t_frame6 TO=30.3u
+meas tran det_low_half_after MIN v(det) FROM=$&t_frame6 TO=31.05u
 meas tran below_half_before MAX below FROM=$&t_frame1 TO=$&t_frame2
 meas tran below_full MAX below FROM=$&t_frame2 TO=$&t_frame3
 meas tran below_2x MAX below FROM=$&t_frame3 TO=$&t_frame4

@@ -15,10 +15,10 @@ power_down: power-down in a window, supply current asleep, and wake-up
 
 .param vddd = 1.2
 .param three_quarters = 0.5625u
-.param pd_on = 12.23u
-.param pd_off = 16.57u
-.param light_up = 14.0u
-.param light_down = 16.0u
+.param pd_on = 12.98u
+.param pd_off = 17.32u
+.param light_up = 14.75u
+.param light_down = 16.75u
 
 .csparam pd_rise = {pd_on}
 .csparam pd_fall = {pd_off}
@@ -88,7 +88,7 @@ Xdut   vdda vddd 0 det vref ibias out over
 .save v(xdut.xcore.rst_g) i(vdda) i(vddd) i(vbsup)
 
 .control
-tran 2n 27.55u
+tran 2n 28.3u
 let logic_half = v(vddd)[0] / 2
 let half = v(vdda)[0] / 2
 let deviation = v(det) - v(vref)

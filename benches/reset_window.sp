@@ -19,8 +19,8 @@ reset_window: reset asserted inside a window and inside a test frame
 
 .param vddd = 1.2
 .param half_scale = 0.375u
-.param first_reset = 3.98u
-.param second_reset = 12.23u
+.param first_reset = 4.73u
+.param second_reset = 13.73u
 .param pulse = 150n
 
 .csparam window_reset = {first_reset}
@@ -50,7 +50,7 @@ Rr1    range1_s  range1  50
 Rr0    range0_s  range0  50
 Rten   test_en_s test_en 50
 
-Ipd    det 0 PWL(0 0 0.2u 0 0.21u {half_scale} 4.5u {half_scale} 4.51u 0)
+Ipd    det 0 PWL(0 0 0.2u 0 0.21u {half_scale} 5.25u {half_scale} 5.26u 0)
 
 Xdut   vdda vddd 0 det vref ibias out over
 +      az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l sleep_l wake_l
@@ -60,7 +60,7 @@ Xdut   vdda vddd 0 det vref ibias out over
 .save v(det) v(vref) v(vdda) v(vddd) v(tp_hi_l) v(tp_lo_l)
 
 .control
-tran 2n 13.25u
+tran 2n 14.75u
 let logic_half = v(vddd)[0] / 2
 let deviation = v(det) - v(vref)
 

@@ -17,7 +17,7 @@ test_mode: charge-injection test step against a dark frame
 
 .param range_index = 0
 .param vddd = 1.2
-.param output_path_gain = 0.985
+.param output_path_gain = 0.976
 
 .include bench_env.inc
 .include phase_drive.inc

@@ -13,14 +13,14 @@ Xdrv   vdda vddd vss vbp trip
 +      az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l
 +      sleep_l wake_l
 +      az rst tp_hi tp_lo clamp clamp_z sample sample_n dsw short pre en_b en_b_n en_c en_c_n en_d en_d_n
-+      arm sleep sleep_n wake wake_n
++      arm sleep sleep_n wake wake_n xup
 +      channel_drivers
 
 * analog path
 Xbias  ibias vbp vcp vcn sleep sleep_n wake wake_n vdda vss  bias_mirror
 Xcore  det o vref amp_in az rst tp_hi tp_lo en_b en_b_n en_c en_c_n en_d en_d_n
 +      dsw short pre vcn vcp vbp vdda vss  integrator_core
-Xsh    o z clamp clamp_z sample sample_n trip vbp vdda vss  sample_hold
+Xsh    o z clamp clamp_z sample sample_n xup vbp vdda vss  sample_hold
 Xout   z out vbp vdda vss  output_buffer
 Xgrd   det vref arm vbp trip over vdda vddd vss  overload_guard
 
@@ -36,7 +36,7 @@ Xgrd   det vref arm vbp trip over vdda vddd vss  overload_guard
 + az_l rst_l tp_hi_l tp_lo_l clamp_l clamp_z_l sample_l dsw_l short_l pre_l en_b_l en_c_l en_d_l
 + sleep_l wake_l
 + az rst tp_hi tp_lo clamp clamp_z sample sample_n dsw short pre en_b en_b_n en_c en_c_n en_d en_d_n
-+ arm sleep sleep_n wake wake_n
++ arm sleep sleep_n wake wake_n xup
 
 Xbaz   az_b      az_l      vddd vss  sg13g2_buf_1
 Xbrst  rst_b     rst_l     vddd vss  sg13g2_buf_1
@@ -71,9 +71,9 @@ Xlsam  sample_b  sample  sample_n  vdda vddd vss  level_shifter
 Xldsw  dsw_b     dsw_ls    dsw_n     vdda vddd vss  level_shifter
 Xlsht  short_b   short   short_n   vdda vddd vss  level_shifter
 Xlpre  pre_b     pre     pre_n     vdda vddd vss  level_shifter
-Xlenb  en_b_b    en_b    en_b_n    vdda vddd vss  level_shifter
-Xlenc  en_c_b    en_c    en_c_n    vdda vddd vss  level_shifter
-Xlend  en_d_b    en_d    en_d_n    vdda vddd vss  level_shifter
+Xlenb  en_b_b    en_b_ls en_b_nls  vdda vddd vss  level_shifter
+Xlenc  en_c_b    en_c_ls en_c_nls  vdda vddd vss  level_shifter
+Xlend  en_d_b    en_d_ls en_d_nls  vdda vddd vss  level_shifter
 Xlslp  sleep_b   sleep   sleep_n   vdda vddd vss  level_shifter
 Xlwak  wake_b    wake    wake_n    vdda vddd vss  level_shifter
 
@@ -92,6 +92,49 @@ XWslp  sleep    vss  cparasitic c=10f
 XWslpn sleep_n  vss  cparasitic c=10f
 XWwak  wake     vss  cparasitic c=10f
 XWwakn wake_n   vss  cparasitic c=10f
+
+* range lines
+* Each line of the bank rises slowly and falls fast, so a group's select
+* switches open before its park switches close, and close only after they
+* open. A hold changes the range at once, inside a window too, and the park
+* switches then close about 100 ns later, once rst holds det and dsw is
+* open, so the outer plates' charge goes into vref with det following it.
+* The level shifter's out_n rises about 1.5 ns before its out falls, and
+* with both sets closed o was tied to vref through the bank.
+XMebp  en_b_r    en_b_nls  vdda    vdda sg13_hv_pmos w=1u   l=0.4u
+XRebp  en_b_r    en_b      vss     rhigh w=0.5u l=200u                ; about 0.6 MOhm
+XMebn  en_b      en_b_nls  vss     vss  sg13_hv_nmos w=1u   l=0.45u
+XCebp  en_b      vss       cap_cmim w=12.9u l=12.9u                   ; 0.25 pF, 150 ns with XRebp
+XMenbp en_b_nr   en_b_ls   vdda    vdda sg13_hv_pmos w=1u   l=0.4u
+XRenbp en_b_nr   en_b_n    vss     rhigh w=0.5u l=200u
+XMenbn en_b_n    en_b_ls   vss     vss  sg13_hv_nmos w=1u   l=0.45u
+XCenbp en_b_n    vss       cap_cmim w=12.9u l=12.9u
+XMecp  en_c_r    en_c_nls  vdda    vdda sg13_hv_pmos w=1u   l=0.4u
+XRecp  en_c_r    en_c      vss     rhigh w=0.5u l=200u
+XMecn  en_c      en_c_nls  vss     vss  sg13_hv_nmos w=1u   l=0.45u
+XCecp  en_c      vss       cap_cmim w=12.9u l=12.9u
+XMencp en_c_nr   en_c_ls   vdda    vdda sg13_hv_pmos w=1u   l=0.4u
+XRencp en_c_nr   en_c_n    vss     rhigh w=0.5u l=200u
+XMencn en_c_n    en_c_ls   vss     vss  sg13_hv_nmos w=1u   l=0.45u
+XCencp en_c_n    vss       cap_cmim w=12.9u l=12.9u
+XMedp  en_d_r    en_d_nls  vdda    vdda sg13_hv_pmos w=1u   l=0.4u
+XRedp  en_d_r    en_d      vss     rhigh w=0.5u l=200u
+XMedn  en_d      en_d_nls  vss     vss  sg13_hv_nmos w=1u   l=0.45u
+XCedp  en_d      vss       cap_cmim w=12.9u l=12.9u
+XMendp en_d_nr   en_d_ls   vdda    vdda sg13_hv_pmos w=1u   l=0.4u
+XRendp en_d_nr   en_d_n    vss     rhigh w=0.5u l=200u
+XMendn en_d_n    en_d_ls   vss     vss  sg13_hv_nmos w=1u   l=0.45u
+XCendp en_d_n    vss       cap_cmim w=12.9u l=12.9u
+
+* x pull-up
+* The trip pulls x up only once the x clamp has let go, so the two never
+* fight when light rails o before the window opens.
+XMtip  trip_n    trip      vdda    vdda sg13_hv_pmos w=1u   l=0.4u
+XMtin  trip_n    trip      vss     vss  sg13_hv_nmos w=0.5u l=0.45u
+XMxpa  xup_m     trip_n    vdda    vdda sg13_hv_pmos w=2u   l=0.4u
+XMxpb  xup       clamp     xup_m   vdda sg13_hv_pmos w=2u   l=0.4u
+XMxpc  xup       trip_n    vss     vss  sg13_hv_nmos w=1u   l=0.45u
+XMxpd  xup       clamp     vss     vss  sg13_hv_nmos w=1u   l=0.45u
 
 * dsw gate
 * A trip opens dsw, so the integrator holds o from the trip to the reset.

@@ -3,7 +3,7 @@
 * Level-shift clamp, first follower and clamped hold
 * ----------------------------------------------------------------------------
 
-.subckt sample_hold o z clamp clamp_z sample sample_n trip vbp vdda vss
+.subckt sample_hold o z clamp clamp_z sample sample_n xup vbp vdda vss
 
 * Junction areas come from the kit subcircuits (as and ad left at 0).
 
@@ -43,10 +43,11 @@ Xco       o    vss  cap_cmim w=5.7u l=5.7u            ; 50 fF
 XMxc      x    clamp  vss  vss  sg13_hv_nmos w=1u l=0.45u   ; 1.5 kOhm on, small injection into x
 
 * overload
-* A guard trip pulls x up towards vdda less a threshold, so a guarded frame
-* reads above full scale even when o reached its top before the window
-* opened. Open, the device adds only its source junction to x.
-XMxt      vdda trip   x    vss  sg13_hv_nmos w=1u l=0.45u
+* xup, a guard trip once the x clamp is open, pulls x up towards vdda less a
+* threshold, so a guarded frame reads above full scale even when o reached
+* its top before the window opened. Open, the device adds only its source
+* junction to x.
+XMxt      vdda xup    x    vss  sg13_hv_nmos w=1u l=0.45u
 
 * ----------------------------------------------------------------------------
 * First follower

@@ -17,11 +17,11 @@ module rssi_channel_model #(
   parameter real unit_cap        = 0.5e-12,   // F
   parameter real input_cap       = 1.5e-12,   // F, det and fb to ground
   parameter real vref            = 1.0,       // V
-  parameter real dark_level      = 0.713,     // V at out
-  parameter real path_gain       = 0.989,
+  parameter real dark_level      = 0.711,     // V at out
+  parameter real path_gain       = 0.976,
   parameter real out_low         = 0.58,      // V
   parameter real out_high        = 2.48,      // V
-  parameter real noise_electrons = 661.0,     // rms, input-referred
+  parameter real noise_electrons = 723.0,     // rms, input-referred
   parameter real trip_change     = 1.9,       // V of o above its window start
   parameter real trip_delay      = 30.0,      // ns, guard response
   parameter real arm_delay       = 40.0,      // ns, rst to the guard's clear

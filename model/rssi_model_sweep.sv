@@ -15,11 +15,11 @@ module rssi_model_sweep #(
   parameter real unit_cap        = 0.5e-12,
   parameter real input_cap       = 1.5e-12,
   parameter real vref            = 1.0,
-  parameter real dark_level      = 0.713,
-  parameter real path_gain       = 0.989,
+  parameter real dark_level      = 0.711,
+  parameter real path_gain       = 0.976,
   parameter real out_low         = 0.58,
   parameter real out_high        = 2.48,
-  parameter real noise_electrons = 661.0,
+  parameter real noise_electrons = 723.0,
   parameter int  seed            = 1,
   parameter int  range_index     = 0
 );

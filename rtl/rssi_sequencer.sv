@@ -85,26 +85,31 @@ module rssi_sequencer (
   // Hold: reset and power-down
   // --------------------------------------------------------------------------
 
-  // rst_n low or pd high holds the channel. The hold takes effect at once,
-  // asserts rst and opens every other switch, dsw among them, and closes
-  // nothing else, because dsw lets go of det 40 to 70 ns after its control
+  // rst_n low or pd high holds the channel. The hold takes effect at once:
+  // rst is asserted and the x clamp closed, and every other switch opens,
+  // dsw among them, because dsw lets go of det 40 to 70 ns after its control
   // falls and rst conducts some 30 ns after its own. The auto-zero, the short
   // and the test plate's return wait for two rising edges, and the built
-  // order follows: az with short, then pre, then the clamps, then the hold
-  // tracking. In power-down the bias is turned off only
-  // after that, and on the way out the bias filter is shorted (wake) and the
-  // channel stays held until the bias has settled. The 2 us short returns
-  // vbp from vdda and settles it, so the release follows the short at once.
-  localparam int WAKE_EDGES   = 8;    // rising edges of filter short after pd falls
-  localparam int SETTLE_EDGES = 8;    // rising edges from pd falling to the release
+  // order follows: az with short, then pre, then the z clamp, then the hold
+  // tracking. The x clamp has no series resistor, so the slew-limited fall
+  // of o under az moves x by only a tenth of a volt.
+  //
+  // pd turns the bias off on its sixth rising edge, once rst holds det, and
+  // keeps it off through a reset. Every release, from a reset, a power-down
+  // or a power-up, first shorts the bias filter (wake) and stays held until
+  // the bias lines have settled, because the lines start from vdda after a
+  // power-down or a power-up.
+  localparam int SLEEP_EDGES  = 6;    // rising edges of pd before the bias is off
+  localparam int WAKE_EDGES   = 8;    // rising edges of filter short after a release
+  localparam int SETTLE_EDGES = 8;    // rising edges from a release to the first frame
 
   logic       hold_request;
   logic       holding;
   logic       entry_clear_n;
   logic [1:0] release_pipe;
   logic [4:0] entry;
-  logic [6:0] woken;
-  logic       slept;
+  logic [3:0] woken;
+  logic [2:0] drowsy;
 
   assign hold_request = !rst_n || pd;
 
@@ -122,19 +127,13 @@ module rssi_sequencer (
     else              release_pipe <= {release_pipe[0], 1'b1};
 
   always_ff @(posedge clk or posedge hold_request)
-    if (hold_request)                 woken <= '0;
-    else if (woken != SETTLE_EDGES)   woken <= woken + 7'd1;
-
-  // Cleared on the first edge of every hold, so it is known before the
-  // release even after a power-up with no clock.
-  always_ff @(posedge clk)
-    if (holding && !entry[0]) slept <= 1'b0;
-    else if (sleep)           slept <= 1'b1;
+    if (hold_request)               woken <= '0;
+    else if (woken != SETTLE_EDGES) woken <= woken + 4'd1;
 
   always_ff @(posedge clk or posedge hold_request)
     if (hold_request)
       holding <= 1'b1;
-    else if (release_pipe[1] && entry[4] && (!slept || woken == SETTLE_EDGES))
+    else if (release_pipe[1] && entry[4] && woken == SETTLE_EDGES)
       holding <= 1'b0;
 
   // Each held output changes with one stage of the code, so none glitches.
@@ -145,7 +144,7 @@ module rssi_sequencer (
   assign held[SHORT]     = entry[1] && !entry[2];
   assign held[TP_HI]     = entry[1];
   assign held[PRE]       = entry[2];
-  assign held[CLAMP]     = entry[3];
+  assign held[CLAMP]     = 1'b1;
   assign held[CLAMP_Z]   = entry[3];
   assign held[SAMPLE]    = entry[4];
   assign held[TP_LO]     = 1'b0;
@@ -153,13 +152,18 @@ module rssi_sequencer (
   assign held[VALID]     = 1'b0;
   assign held[OVERRANGE] = 1'b0;
 
-  always_ff @(posedge clk or negedge entry_clear_n)
-    if (!entry_clear_n) sleep <= 1'b0;
-    else                sleep <= entry[4] && pd;
+  // bias off, counted from pd alone
+  always_ff @(posedge clk or negedge pd)
+    if (!pd)                         drowsy <= '0;
+    else if (drowsy != SLEEP_EDGES)  drowsy <= drowsy + 3'd1;
+
+  always_ff @(posedge clk or negedge pd)
+    if (!pd) sleep <= 1'b0;
+    else     sleep <= drowsy >= SLEEP_EDGES - 1;
 
   always_ff @(posedge clk or posedge hold_request)
     if (hold_request) wake <= 1'b0;
-    else              wake <= holding && slept && woken < WAKE_EDGES;
+    else              wake <= holding && woken < WAKE_EDGES;
 
   // --------------------------------------------------------------------------
   // Cycle counter

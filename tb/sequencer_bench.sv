@@ -56,14 +56,12 @@ module sequencer_bench;
 
   // Hold and release, in rising clock edges: the entry steps after a reset's
   // release or a power-down's assertion, the bias turned off at the sixth
-  // edge of a power-down, the filter short from the first edge after pd
-  // falls, and frame 0 on the seventh edge after a reset's release or the
-  // tenth after pd falls.
+  // edge of pd whatever rst_n does, the filter short from the first edge
+  // after every release, and frame 0 on the tenth edge after it.
   localparam int ENTRY_STEPS   = 4;
   localparam int SLEEP_EDGE    = 6;
   localparam int WAKE_EDGES    = 8;
-  localparam int RESET_FRAME   = 7;
-  localparam int PD_FRAME      = 10;
+  localparam int RELEASE_FRAME = 10;
 
   // --------------------------------------------------------------------------
   // Channel figures
@@ -73,13 +71,12 @@ module sequencer_bench;
   // full scale within the output range of the datasheet's pin table. The
   // reading is held from the window's end and read twice under valid. Its
   // tolerance is 1 % of the change plus 2 mV. The model's output-path
-  // gain may lie anywhere in the 0.976 to 0.988 that the datasheet gives for
-  // a test step and a constant current, 0.9 % from the stated 0.985, and its
-  // noise is about 0.1 mV a frame on range 0. A window one half cycle short
-  // or long moves the change by 6 %.
+  // gain, fitted at each corner, lies within a few tenths of a percent of
+  // the stated 0.976, and its noise is about 0.1 mV a frame on range 0. A
+  // window one half cycle short or long moves the change by 6 %.
   localparam real VREF         = 1.0;
   localparam real UNIT         = 0.5e-12;
-  localparam real OUTPUT_GAIN  = 0.985;
+  localparam real OUTPUT_GAIN  = 0.976;
   localparam real OUT_LOW      = 0.58;
   localparam real OUT_HIGH     = 2.48;
   localparam real FULL_SCALE   = 1.5;
@@ -413,8 +410,9 @@ module sequencer_bench;
 
   // The reset leaves through a two-stage synchroniser, so frame 0 begins on
   // the third rising edge after the release.
-  // Held outputs: rst alone at once, then az with short and the test
-  // plate's return, pre, the clamps and the hold, one step a rising edge.
+  // Held outputs: rst and the x clamp at once, then az with short and the
+  // test plate's return, pre, the z clamp and the hold, one step a rising
+  // edge.
   function automatic logic [OUTPUTS-1:0] held_state(input int step, input bit asleep,
                                                     input bit waking);
     logic [OUTPUTS-1:0] state;
@@ -424,7 +422,7 @@ module sequencer_bench;
     state[SHORT] = step == 1;
     state[TP_HI] = step >= 1;
     state[PRE]   = step >= 2;
-    state[CLAMP] = step >= 3;
+    state[CLAMP] = 1'b1;
     state[CLAMP_Z] = step >= 3;
     state[SAMPLE]  = step >= 4;
     state[SLEEP]   = asleep;
@@ -446,13 +444,14 @@ module sequencer_bench;
     #(SETTLE);
   endtask
 
-  // The entry runs from the release, and frame 0 begins on the seventh
-  // rising edge.
+  // The entry runs from the release with the filter short, and frame 0
+  // begins on the tenth rising edge.
   task automatic release_reset();
     rst_n = 1'b1;
-    for (int edge_count = 1; edge_count < RESET_FRAME; edge_count++) begin
+    for (int edge_count = 1; edge_count < RELEASE_FRAME; edge_count++) begin
       next_rise();
-      expect_outputs(held_state(edge_count - 1 < ENTRY_STEPS ? edge_count - 1 : ENTRY_STEPS, 0, 0),
+      expect_outputs(held_state(edge_count - 1 < ENTRY_STEPS ? edge_count - 1 : ENTRY_STEPS, 0,
+                                edge_count <= WAKE_EDGES),
                      $sformatf("rising edge %0d after the release", edge_count));
     end
     @(posedge clk);
@@ -460,12 +459,13 @@ module sequencer_bench;
     running = 1'b1;
   endtask
 
-  // rst at once and dsw open at once, nothing else closed
-  task automatic assert_reset();
+  // rst and the x clamp at once, dsw open at once, nothing else closed; a
+  // sleeping bias stays off
+  task automatic assert_reset(input bit asleep = 0);
     rst_n   = 1'b0;
     running = 1'b0;
     #1;
-    expect_outputs(held_state(0, 0, 0), "reset asserted");
+    expect_outputs(held_state(0, asleep, 0), "reset asserted");
   endtask
 
   task automatic hold_reset(input int edges);
@@ -489,13 +489,13 @@ module sequencer_bench;
     end
   endtask
 
-  // The bias returns and the filter is shorted from the first rising edge,
-  // and frame 0 waits for the bias to settle.
+  // The bias returns at once, the filter is shorted from the first rising
+  // edge, and frame 0 waits for the bias to settle.
   task automatic release_power_down();
     pd = 1'b0;
     #1;
-    expect_outputs(held_state(ENTRY_STEPS, 1, 0), "pd released");
-    for (int edge_count = 1; edge_count < PD_FRAME; edge_count++) begin
+    expect_outputs(held_state(ENTRY_STEPS, 0, 0), "pd released");
+    for (int edge_count = 1; edge_count < RELEASE_FRAME; edge_count++) begin
       next_rise();
       expect_outputs(held_state(ENTRY_STEPS, 0, edge_count <= WAKE_EDGES),
                      $sformatf("rising edge %0d after power-down", edge_count));
@@ -644,13 +644,12 @@ module sequencer_bench;
     wait_until(frame + 1, 2_300_000);
     assert_power_down(12);
     photo_current = 2 * LIGHT;
-    assert_reset();
+    assert_reset(1);
     #(400_000);
     rst_n = 1'b1;
     for (int edge_count = 1; edge_count <= 2 * ENTRY_STEPS; edge_count++) begin
       next_rise();
-      expect_outputs(held_state(edge_count - 1 < ENTRY_STEPS ? edge_count - 1 : ENTRY_STEPS,
-                                edge_count >= SLEEP_EDGE, 0),
+      expect_outputs(held_state(edge_count - 1 < ENTRY_STEPS ? edge_count - 1 : ENTRY_STEPS, 1, 0),
                      $sformatf("rising edge %0d after a reset in power-down", edge_count));
     end
     clear_plan();
@@ -660,6 +659,26 @@ module sequencer_bench;
     quiet_frame(2);
     wait_until(3, 1_000_000);
     close_run(3);
+
+    // pd while the reset is held: the bias sleeps all the same, and the
+    // release after both wakes it
+    wait_until(3, 2_600_000);
+    assert_reset();
+    #(300_000);
+    pd = 1'b1;
+    for (int edge_count = 1; edge_count <= SLEEP_EDGE + 1; edge_count++) begin
+      next_rise();
+      expect_outputs(held_state(0, edge_count >= SLEEP_EDGE, 0),
+                     $sformatf("rising edge %0d of pd in reset", edge_count));
+    end
+    pd = 1'b0;
+    #(100_000);
+    clear_plan();
+    release_reset();
+    quiet_frame(0);
+    quiet_frame(1);
+    wait_until(2, 1_000_000);
+    close_run(2);
 
     finish_run();
   end

@@ -132,14 +132,16 @@ module sequencer_reset;
   // --------------------------------------------------------------------------
 
   initial begin
+    // pd is driven with rst_n: the bias's state follows it through a reset
     clk     = 1'bx;
     rst_n   = 1'bx;
-    pd      = 1'bx;
+    pd      = 1'b0;
     range   = 2'bxx;
     test_en = 1'bx;
     over    = 1'bx;
 
-    // Power-up: every input unknown, then the reset with the clock unknown
+    // Power-up: every input but pd unknown, then the reset with the clock
+    // unknown
     #(20_000);
     rst_n   = 1'b0;
     judging = 1'b1;
@@ -148,7 +150,6 @@ module sequencer_reset;
     #(900_000);
     unknown_pins = 1'b0;
     scramble     = 1'b1;
-    pd           = 1'b0;
     #(1_510_000);
     rst_n = 1'b1;
     #(10 * FRAME);
