@@ -9,7 +9,7 @@ CHANNEL := build/signoff/rssi.sim.channel/spec/channel/typical
 PYTHON  ?= python3
 
 .PHONY: all channel figures overload-figure logic unit test signoff clean
-all: rtl layout
+all: rtl layout-net
 
 include rtl/Makefile.inc
 include layout/Makefile.inc
@@ -18,7 +18,7 @@ include records/Makefile.inc
 include flow/Makefile.inc
 
 # whole channel at the typical corner, and a plot of its frames
-channel: rtl
+channel: rtl layout-net
 	signoff sim $(CONFIG) channel --corner typical
 	PYTHONPATH=. $(PYTHON) scripts/plot_frame.py $(CHANNEL)/frame.txt build/channel_frame.png
 
@@ -28,7 +28,7 @@ figures: doc/frame_timing.png
 # overload transfer of the datasheet, from the overload bench at the typical
 # corner on ranges 0 and 3
 OVERLOAD := build/overload
-overload-figure: rtl
+overload-figure: rtl layout-net
 	signoff sim $(CONFIG) overload --corner typical --at range_index=0,3 -j 2 --out $(OVERLOAD)
 	PYTHONPATH=. $(PYTHON) scripts/plot_overload.py $(OVERLOAD)/spec/overload typical doc/overload_transfer.png
 
@@ -44,7 +44,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; a failed one stops none of the others
-signoff: rtl layout
+signoff: rtl layout-net
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit signoff

@@ -43,7 +43,7 @@ Xdut   vdda vddd 0 det vref ibias out over
 .nodeset v(xdut.z)=0
 
 .control
-tran 2n 23.15u
+tran 2n 23.15u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata frame.txt v(xdut.o) v(det) v(out) v(valid)

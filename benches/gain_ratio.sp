@@ -35,7 +35,7 @@ Xdut  vdda vddd 0 det vref ibias out over
 .nodeset v(xdut.xsh.h)=0.6 v(xdut.xsh.hs)=0.6 v(xdut.z)=0
 
 .control
-tran 5n 15.4u
+tran 5n 15.4u 0 10n
 
 * change of o over each window, per second
 let half = v(vdda)[0] / 2

@@ -44,7 +44,7 @@ Xrep  rep_drain rep_gate vdda vdda sg13_hv_pmos w=120u l=2u ng=30
 .save @n.xrep.nsg13_hv_pmos[vdss]
 
 .control
-tran 2n 9.2u
+tran 2n 9.2u 0 10n
 let half = v(vdda)[0] / 2
 let deviation = v(det) - v(vref)
 

@@ -49,7 +49,7 @@ Xdut   vdda vddd 0 det vref ibias out over
 .nodeset v(xdut.xsh.h)=0.6 v(xdut.xsh.hs)=0.6 v(xdut.z)=0
 
 .control
-tran 5n 40.6u
+tran 5n 40.6u 0 10n
 let half = v(vdda)[0] / 2
 
 * held out of frames 1 to 9

@@ -41,7 +41,7 @@ Xdut   vdda vddd 0 det vref ibias out over
 .save v(out) v(vddd) v(clamp_l) v(sample_l)
 
 .control
-tran 5n 16.6u
+tran 5n 16.6u 0 10n
 let logic_half = v(vddd)[0] / 2
 
 * windows of frames 1 to 3, at the clamp and sample phases' edges

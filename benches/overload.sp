@@ -54,7 +54,7 @@ Xdut   vdda vddd 0 det vref ibias out over
 .save v(det) v(vref) v(out) v(valid) v(overrange) v(vdda) v(vddd)
 
 .control
-tran 2n 31.05u
+tran 2n 31.05u 0 10n
 let logic_half = v(vddd)[0] / 2
 let below = v(vref) - v(det)
 

@@ -31,7 +31,7 @@ Xdut   vdda vddd 0 det vref ibias out over
 .nodeset v(xdut.xsh.h)=0.6 v(xdut.xsh.hs)=0.6 v(xdut.z)=0
 
 .control
-tran 2n 14.55u
+tran 2n 14.55u 0 10n
 meas tran analog_current AVG i(vdda) FROM=6.51u TO=14.51u
 meas tran logic_current AVG i(vddd) FROM=6.51u TO=14.51u
 let supply_mw = -1000 * (v(vdda)[0] * analog_current + v(vddd)[0] * logic_current)

@@ -88,7 +88,7 @@ Xdut   vdda vddd 0 det vref ibias out over
 .save v(xdut.xcore.rst_g) i(vdda) i(vddd) i(vbsup)
 
 .control
-tran 2n 28.3u
+tran 2n 28.3u 0 10n
 let logic_half = v(vddd)[0] / 2
 let half = v(vdda)[0] / 2
 let deviation = v(det) - v(vref)

@@ -60,7 +60,7 @@ Xdut   vdda vddd 0 det vref ibias out over
 .save v(det) v(vref) v(vdda) v(vddd) v(tp_hi_l) v(tp_lo_l)
 
 .control
-tran 2n 14.75u
+tran 2n 14.75u 0 10n
 let logic_half = v(vddd)[0] / 2
 let deviation = v(det) - v(vref)
 

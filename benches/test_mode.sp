@@ -49,7 +49,7 @@ Xdut   vdda vddd 0 det vref ibias out over
 .nodeset v(xdut.xsh.h)=0.6 v(xdut.xsh.hs)=0.6 v(xdut.z)=0
 
 .control
-tran 2n 12.6u
+tran 2n 12.6u 0 10n
 let half = v(vdda)[0] / 2
 let logic_half = v(vddd)[0] / 2
 

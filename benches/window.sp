@@ -55,7 +55,7 @@ Xdut   vdda vddd 0 det vref ibias out over
 .save v(out)
 
 .control
-tran 2n 16.6u
+tran 2n 16.6u 0 10n
 
 * out before each window and where valid would end
 meas tran zero_constant FIND v(out) AT=5.248u

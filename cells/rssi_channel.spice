@@ -94,16 +94,20 @@ XWwak  wake     vss  cparasitic c=10f
 XWwakn wake_n   vss  cparasitic c=10f
 
 * range lines
-* Each line of the bank rises slowly and falls fast, so a group's select
+* The select lines rise in about 150 ns and fall in about 30 ns, and the
+* park lines rise in about 150 ns and fall fast, so a group's select
 * switches open before its park switches close, and close only after they
 * open. A hold changes the range at once, inside a window too, and the park
 * switches then close about 100 ns later, once rst holds det and dsw is
 * open, so the outer plates' charge goes into vref with det following it.
 * The level shifter's out_n rises about 1.5 ns before its out falls, and
-* with both sets closed o was tied to vref through the bank.
+* with both sets closed o was tied to vref through the bank. A fast fall of
+* the select lines inside a window put the fb-side switches' charge onto
+* det faster than the loop takes it (20 mV on range 3).
 XMebp  en_b_r    en_b_nls  vdda    vdda sg13_hv_pmos w=1u   l=0.4u
 XRebp  en_b_r    en_b      vss     rhigh w=0.5u l=200u                ; about 0.6 MOhm
-XMebn  en_b      en_b_nls  vss     vss  sg13_hv_nmos w=1u   l=0.45u
+XMebn  en_b_f    en_b_nls  vss     vss  sg13_hv_nmos w=1u   l=0.45u
+XRebf  en_b_f    en_b      vss     rhigh w=0.5u l=40u                 ; about 0.12 MOhm, 30 ns
 XCebp  en_b      vss       cap_cmim w=12.9u l=12.9u                   ; 0.25 pF, 150 ns with XRebp
 XMenbp en_b_nr   en_b_ls   vdda    vdda sg13_hv_pmos w=1u   l=0.4u
 XRenbp en_b_nr   en_b_n    vss     rhigh w=0.5u l=200u
@@ -111,7 +115,8 @@ XMenbn en_b_n    en_b_ls   vss     vss  sg13_hv_nmos w=1u   l=0.45u
 XCenbp en_b_n    vss       cap_cmim w=12.9u l=12.9u
 XMecp  en_c_r    en_c_nls  vdda    vdda sg13_hv_pmos w=1u   l=0.4u
 XRecp  en_c_r    en_c      vss     rhigh w=0.5u l=200u
-XMecn  en_c      en_c_nls  vss     vss  sg13_hv_nmos w=1u   l=0.45u
+XMecn  en_c_f    en_c_nls  vss     vss  sg13_hv_nmos w=1u   l=0.45u
+XRecf  en_c_f    en_c      vss     rhigh w=0.5u l=40u
 XCecp  en_c      vss       cap_cmim w=12.9u l=12.9u
 XMencp en_c_nr   en_c_ls   vdda    vdda sg13_hv_pmos w=1u   l=0.4u
 XRencp en_c_nr   en_c_n    vss     rhigh w=0.5u l=200u
@@ -119,7 +124,8 @@ XMencn en_c_n    en_c_ls   vss     vss  sg13_hv_nmos w=1u   l=0.45u
 XCencp en_c_n    vss       cap_cmim w=12.9u l=12.9u
 XMedp  en_d_r    en_d_nls  vdda    vdda sg13_hv_pmos w=1u   l=0.4u
 XRedp  en_d_r    en_d      vss     rhigh w=0.5u l=200u
-XMedn  en_d      en_d_nls  vss     vss  sg13_hv_nmos w=1u   l=0.45u
+XMedn  en_d_f    en_d_nls  vss     vss  sg13_hv_nmos w=1u   l=0.45u
+XRedf  en_d_f    en_d      vss     rhigh w=0.5u l=40u
 XCedp  en_d      vss       cap_cmim w=12.9u l=12.9u
 XMendp en_d_nr   en_d_ls   vdda    vdda sg13_hv_pmos w=1u   l=0.4u
 XRendp en_d_nr   en_d_n    vss     rhigh w=0.5u l=200u

@@ -9,9 +9,12 @@ Design notes
 Each note gives a failure met while the channel was built and repaired, its
 cause and its fix. Sections 1 to 5 are from the first transistor-level cut
 and its schematic runs, section 6 from the repair of that cut, section 7 from
-the recorded runs and section 8 from the drawing of the core. Figures are from
-runs of the named bench at the typical corner unless another corner is named,
-and each note says whether the core was schematic or extracted.
+the recorded runs, section 8 from the drawing of the core, section 9 from
+the model and the sequencer, and section 10 from the overload guard, the
+power-down and the repairs that followed the review of the built channel.
+Figures are from runs of the named bench at the typical corner unless
+another corner is named, and each note says whether the core was schematic
+or extracted.
 
 1 Amplifier
 -----------
@@ -321,8 +324,7 @@ schematic and are named as such; the figures of the finished design are from
    The sequencer's reset is asserted asynchronously. Asserted inside the
    window, it closes the auto-zero switch while ``dsw`` is still on, and
    ``det`` fell 639 mV for 70 ns in a review run (typical, range 3, full
-   scale). The reset is meant for power-up and test, and the datasheet says
-   so. No repair was made.
+   scale). The sequencer's hold of note 10.4 repairs it.
 
 6.12 Benches that read the first frame
    The ``test_mode`` and ``linearity`` benches took their dark reading from
@@ -492,3 +494,152 @@ the runs of 2026-12-20 on the commit that adds the crossed corners.
    ``linearity`` runs. The dynamic-range sweep runs from 20 nA to twice full
    scale, where the model clips at ``out_high``. The model does not fold
    back above four times full scale as the transistors do (section 7.3).
+
+10 Overload guard, power-down and the repairs
+---------------------------------------------
+
+The figures of this section come from ``signoff sim`` runs of scratch
+copies and of the project's benches during the work, with the core
+extracted and the other blocks as schematics, at the typical corner unless
+named. The figures of the finished design are those of the README.
+
+10.1 Window shifted by the hold's lag
+   A current ramping from 0.05 to 1.45 uA across the window on range 1 read
+   2.47 % low and the reverse ramp 2.60 % high against a constant current
+   of the same charge (``window``), a centre 27 ns early. The window was
+   read through the hold at both ends, and ``h`` lags ``x`` by about 30 ns
+   while ``z`` is clamped and about 17 ns after. The attempts, as the rising
+   and the falling ramp's error:
+
+   ==================================================  ====================  ===========================
+   Attempt                                             typical               note
+   ==================================================  ====================  ===========================
+   1. stop by the integrator: ``rst`` at 3.25 us,      +2.10 / -2.17 %       ``dsw`` lags ``rst`` by 40
+      the sample half a cycle later                                          to 70 ns inside the core, and
+                                                                             the loop integrates through
+                                                                             the overlap
+   2. ``z`` released at 1.125 us while ``x`` is        -0.82 / +0.78 %       start without lag, end still
+      clamped, the ``x`` clamp's release opens the                           17 ns early
+      window at 1.25 us
+   3. as 2, the sample line delayed 17 ns              +0.02 / -0.06 %       noise 834 e- at 27 C: the
+                                                                             25 ns clamp left the
+                                                                             auto-zero residue unsettled
+   4. as 3, the ``x`` clamp without its series         about 0 %             ``det`` stepped at the clamp's
+      resistor (5 ns)                                                        release by the current of Cls
+   5. as 4, Cls cut from eight to six units and        -0.10 %               met at every corner
+      50 fF put back on ``o``
+   ==================================================  ====================  ===========================
+
+   Attempt 1 was dropped on noise too. While ``rst`` and ``dsw`` both
+   conduct, the open-loop amplifier integrates its own noise and the
+   reference switch's onto ``o``, about 800 to 1000 e- for 2 ns of overlap
+   (a scratch linear-circuit calculation), which no stop by the switches
+   avoids. The noise bench now takes the window's first sample through the
+   ``x`` clamp's own band: 722 e- at 27 C and 802 e- at 95 C, against 661
+   and 736 e- before. The two units taken out of Cls had loaded ``o`` with
+   about 50 fF of bottom plate, and the reset margin fell from 48.2 to
+   46.9 deg (slow, range 0) without the 50 fF MIM that replaces them. The
+   exact window removed the stretch of about 1 % that the stated output-path
+   gain of 0.985 held, so the gain is restated as 0.976 (``channel``,
+   ``test_mode`` and the model bench's fit agree within 0.1 %).
+
+10.2 Test step above its ideal
+   The test step read 0.7 to 1.5 % above ``vref`` times Ct over Cf at
+   ``o``, while a small-signal run gave Ct over Cf within 0.06 %. The plate
+   switch turned off at 3.0 us, inside the window, with 3.3 V on its gate,
+   and half of its channel charge landed on the floating plate: a
+   diagnostic deck (range 0) showed the plate at -13.0 mV after the
+   turn-off and ``o`` 6.57 mV higher, 1.3 % of the step. Held to 3.375 us,
+   after the sample opening, the same switch read -0.40 % instead of
+   +0.91 %. The plate switch is now driven at a mirror level (note 10.3),
+   whose turn-off moves the plate by -1.6 mV, and ``tp_lo`` ends at
+   3.375 us. The step now reads -0.52 to +0.00 % at ``o`` over the corners
+   and ranges. Of the remaining -0.1 to -0.5 %, about -0.2 % is the
+   ``tp_hi`` switch's turn-off, which leaves the plate 2.1 mV below
+   ``vref`` when the step starts.
+
+10.3 Test plate dipping det
+   ``tp_lo`` pulled the plate from ``vref`` to ``vss`` in about 4 ns,
+   faster than the loop, and ``det`` dipped 105, 100, 93 and 86 mV on ranges
+   0 to 3 (``test_mode``, figure ``test_det_dip_mv``). The plate's current
+   acts as a photocurrent on the range, so the pull-down is limited to about
+   1 uA: a half ``vbp`` unit feeds a 2.5u/1u diode, whose level holds the
+   core's 1u/1u plate switch at 2.5:1, and the plate falls in about 0.5 us.
+   The dip is now 0.88 to 1.36 mV. Switched off between test frames, the
+   half unit kicked ``vbp`` by 0.7 mV at every plate edge, so its current is
+   steered into a dummy diode instead. The plate's return at the reset edge
+   put 0.5 pC onto ``det`` with only ``rst`` holding it (7.1 mV), and
+   ``tp_hi`` now rises through about 1.1 MOhm onto 0.5 pF (0.15 to 0.50 mV),
+   with a fast fall so that the switch is off before the window opens.
+
+10.4 Reset and power-down inside a window
+   The sequencer's reset closed the auto-zero switch at once, while ``dsw``
+   still joined ``det`` to ``fb`` (note 6.11). rst_n low or pd high now
+   holds the channel: ``rst`` is asserted and the ``x`` clamp closed at
+   once, every other switch opens, and the auto-zero with the short and the
+   plate's return follow two rising edges later, then ``pre``, the ``z``
+   clamp and the hold. After a reset the steps run from the release, so the
+   outputs are known at power-up with no clock. The review of the built
+   design found three faults in the first version of this path. The range
+   lines fell at once, and the level shifter's ``out_n`` rises about 1.5 ns
+   before its ``out`` falls, so for that overlap a group's park and select
+   switches tied ``o`` to ``vref``: ``det`` reached -157 mV on range 3 at
+   3/4 of full scale and -46 mV on range 1 (review decks). The range lines
+   now rise slowly and fall fast (0.6 MOhm onto 0.25 pF), so select and
+   park break before make, and the park switches close about 100 ns after a
+   hold, once ``rst`` has ``det``. A reset while asleep turned the bias on
+   at once and skipped the wake, and pd with rst_n low never slept; the bias
+   now sleeps on pd alone, and every release shorts the bias filter, also
+   after a power-up, where the bias lines start from ``vdda``. A hold
+   between 1.0 and 1.25 us opened the closed ``x`` clamp while ``o`` stood
+   above its reset level, and ``x`` went to -0.57 V when ``az`` returned
+   ``o``. Without its series resistor the clamp can stay closed: the
+   slew-limited fall of ``o`` moves ``x`` by about 0.14 V. The row
+   ``reset_in_window`` reads 0.82 mV in the half-scale window and 0.86 mV in
+   the test frame (range 0).
+
+10.5 Overload guard
+   The comparator's trip point is set by 5 uA through 9 kOhm in the source
+   of the ``det`` half of a PMOS pair. On a common n-well the ``det`` unit's
+   45 mV of back bias added another 22 mV, so each unit sits in its own
+   well. With 30 mismatch samples the trip point was 45.3 mV with a sigma of
+   3.4 mV at the typical corner, and mean plus or minus three sigma reached
+   59.7 mV (slow) and 31.2 mV (fast), inside 30 to 60 mV by under 1 mV. The
+   pair gives about 1.9 mV of the sigma, the NMOS mirror 1.4 mV and the
+   shared bias mirror 1.2 mV; a 1u/8u mirror with a 5 uA tail gave 4.0 mV
+   and a 2u/10u one 3.7 mV. The latch was first cleared from the
+   level-shifted ``rst``, which leaves ``det`` unheld until the reference
+   switch's slow gate conducts. ``arm`` now falls through the same rhigh as
+   that gate onto 0.15 pF, 33 to 94 ns after the gate passes two thirds of
+   ``vdda`` (``integrate``). At ten times full scale on range 3, ``o``
+   reached its top about 0.25 us after the reference release, which is when
+   the window opens, so the guarded reading was only a tenth of full scale
+   (``overload``, ``overload_held_mv`` -1330 mV). A trip now also pulls
+   ``x`` up through an NMOS follower once the ``x`` clamp is open, and the
+   same frame reads 296 mV above full scale.
+
+10.6 Power-down
+   The bias filter's bypass, a 4u/0.45u PMOS across the two triode
+   resistors, left 1.4 mV of kick on ``vbp`` when it opened, which the
+   8 us filter then carries to ``out``. A half-size dummy driven by
+   ``wake`` takes the charge back, and the kick is about 0. A 0.5u bypass
+   left ``vbp`` 4.6 mV off 0.5 us after a 2 us short. With the short and the
+   release wait at 4, 6 and 8 rising edges the first reading after the
+   wake-up was 2.18 mV off (typical), 1.14 mV off (slow, 6 edges) and within
+   0.15 mV (8 edges), so both are 8 edges (2 us).
+
+10.7 Clock tree of the grown sequencer
+   The sequencer grew from 43 to 62 flip-flops, and the flow's clock tree
+   put 16 leaf buffers under one root buffer, past the Liberty fanout limit
+   of 8 (``sequencer_flow``, violations 1). A buffer every 20 um instead of
+   100 um puts branch buffers between them: violations 0, slack +0.310 ns
+   (slow) and +0.096 ns (fast), both hold.
+
+10.8 Benches after the drivers changed
+   With ``tp_lo`` at a bias level and ``tp_hi`` rising slowly, the
+   ``reset_window`` bench's edges on those nodes never crossed half of
+   ``vdda``; both are read at the sequencer's logic level. Merged into the
+   channel, the ``window`` and ``guard`` benches still instantiated the
+   channel and the bias mirror with their former ports and could not run,
+   which the review found. ``signoff sim`` of a bench with mismatch rows
+   starts every sample at once unless ``--samples 0`` is given.

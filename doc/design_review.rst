@@ -333,3 +333,173 @@ of the prototype. Its faults are entered below.
      - SF1 at 20 uA halves the stretch. One output-path gain of 0.985 is
        stated between the two.
      - ``function_out`` and ``test_step_out``: -0.68 to -0.32 % and 0.21 to 0.54 %, met.
+
+5 Review of the built channel
+-----------------------------
+
+The built channel, with the core extracted, was read as netlists and
+waveforms and run with an independent deck, and the plan's new section on
+the overload guard and power-down was given with the specification to one
+fresh reviewer. Each finding is entered below with its fix and the run that
+now covers it. Results are from ``signoff run signoff/rssi.toml`` over the
+typical, slow and fast corners with the core extracted and the other blocks
+as schematics, unless noted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Run or test and result
+   * - B1
+     - A current ramping from 0.05 to 1.45 uA across the window on range 1
+       read 2.8 % low and the reverse ramp 3.4 % high, because both ends of
+       the window were read through the hold's lag.
+     - medium
+     - The ``z`` clamp lets go at 1.125 us while ``x`` is still clamped,
+       the ``x`` clamp's release opens the window at 1.25 us, and the
+       sample line is delayed by the hold's lag (design notes, 10.1).
+     - Own row ``window_slope``: @WINDOW@ %, met (-2.47 / +2.60 % before,
+       typical).
+   * - B2
+     - The test step read 0.7 to 1.5 % above Ct*vref/Cf at ``o``, cause
+       unknown.
+     - medium
+     - The plate switch's channel charge at turn-off, inside the window at
+       full gate drive, landed on the plate (1.3 % on range 0). The switch
+       is driven at a mirror level and turns off after the window (design
+       notes, 10.2).
+     - Row ``test_step``: @TESTSTEP@ %, met.
+   * - B3
+     - A reset inside the window moved ``det`` by 639 mV.
+     - medium
+     - The sequencer's hold: ``rst`` at once, ``az``, ``short`` and
+       ``tp_hi`` two rising edges later (design notes, 10.4).
+     - Own row ``reset_in_window``: @RESETWIN@ mV, met.
+   * - B4
+     - The repaired reset kick after a dark frame was printed but gated by
+       no row.
+     - low
+     - Own row.
+     - Own row ``detector_kick_dark``: @KICK@ mV, met.
+   * - B5
+     - Closing the auto-zero switch on the synchroniser's first edge came
+       before ``dsw`` had opened, the reset state's ``tp_hi`` put 0.5 pC
+       onto ``det`` in a test frame, and a power-down that removed the bias
+       at once left ``det`` unheld.
+     - high
+     - The hold above; the bias is turned off on the sixth rising edge of
+       pd, once ``rst`` holds ``det``.
+     - ``reset_in_window`` in a test frame, ``pd_det`` (@PDDET@ mV, met),
+       and the sequencer's testbench, which checks every held output at
+       every edge of a reset and a power-down (row ``logic_bench``, 0
+       failures).
+   * - B6
+     - The test plate's 4 ns fall dipped ``det`` by 86 to 106 mV in every
+       test frame, past the guard's trip point.
+     - high
+     - Plate pull-down of about 1 uA, slow return (design notes, 10.3).
+     - Own row ``test_det_dip``: @DIP@ mV, met (85.7 to 105.2 mV before,
+       typical); own row ``guard_test``: 0 trips.
+   * - B7
+     - ``overrange`` would miss trips in the last 0.5 us of the window.
+     - medium
+     - The latch holds until ``rst`` conducts, and the sequencer takes
+       ``over`` at the window's end and shows it with ``valid``.
+     - ``sequencer_bench``: trips 250 and 51 ns before the window's end
+       are flagged; own row ``overload_flag``: 0 wrong flags.
+   * - B8
+     - A latch cleared by the level-shifted ``rst`` let go of ``det``
+       before the reference switch conducted.
+     - medium
+     - ``arm`` lags the reference switch's own gate.
+     - Own row ``guard_arm_lag``: @ARMLAG@ ns, met; own rows
+       ``overload_det`` (@OVDET@ mV) and ``overload_det_far``
+       (@OVFAR@ V), met.
+   * - B9
+     - With ``det`` on ``vref`` the loop is open, and a guarded reading
+       could fall below full scale.
+     - low
+     - A trip opens ``dsw``, and also pulls ``x`` up once its clamp is
+       open, because at 10 times full scale ``o`` reaches its top before
+       the window opens (design notes, 10.5).
+     - Own row ``overload_held``: @OVHELD@ mV, met.
+   * - B10
+     - Sinking the bias input in power-down still took 5 uA from the
+       source.
+     - low
+     - The bias input is opened by a series switch.
+     - Own row ``pd_current``: @PDCUR@ nA, met.
+   * - B11
+     - The plan gave ``det``'s fall in overload as 50 mV/ns.
+     - correction
+     - 5.6 mV/ns at 10 times full scale on range 3; the guard's response
+       budget is 30 ns.
+     - Own row ``guard_response``: @RESP@ ns, met.
+
+6 Review of the overload guard, power-down, hold and window as built
+--------------------------------------------------------------------
+
+The built guard, power-down, hold path and window were given, with the
+plan and the specification, to a reviewer who had no part in them. The
+review worked resets and power-downs at every moment of the frame through
+the sequencer and the bank, and ran scratch copies of the benches and the
+channel. Its faults are entered below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Run or test and result
+   * - G1
+     - The ``window`` bench still gave the channel its former ports and
+       could not run, so ``window_slope`` was unmeasured.
+     - high
+     - Ports added.
+     - ``window`` runs at every corner in CI.
+   * - G2
+     - The ``guard`` bench gave the bias mirror its former ports, so seven
+       guard rows were unmeasured.
+     - high
+     - Ports added.
+     - ``guard`` runs at every corner and 30 samples in CI.
+   * - G3
+     - A hold dropped the range lines at once, the park switches closed
+       before the select switches opened, and ``det`` reached -157 mV on
+       range 3 and -46 mV on range 1 (review decks).
+     - high
+     - Range lines rise slowly and fall fast, so select and park break
+       before make, and parking comes about 100 ns after a hold (design
+       notes, 10.4).
+     - @G3RUN@
+   * - G4
+     - A reset while asleep turned the bias on at once and skipped the
+       wake, so the first valid reading came from a bias at about 30 % of
+       its current; pd with rst_n low never slept; a power-up gave no wake.
+     - high
+     - The bias sleeps on pd alone, and every release, power-up included,
+       shorts the bias filter and waits for it.
+     - ``sequencer_bench`` covers a reset while asleep and pd while reset;
+       own rows ``wake_error`` (@WAKE@ mV) and ``wake_frames``
+       (@WAKEF@), met.
+   * - G5
+     - A hold between 1.0 and 1.25 us opened the closed ``x`` clamp, and
+       ``x`` fell to -0.57 V when ``az`` returned ``o``.
+     - low
+     - The ``x`` clamp closes at once on a hold; without its series
+       resistor the fall of ``o`` moves ``x`` by about 0.14 V.
+     - ``sequencer_bench`` checks the clamp at every held edge.
+   * - G6
+     - Light above about 13 times full scale on range 0 trips the guard
+       while the ``x`` clamp is closed, and the pull-up fought the clamp
+       (0.36 mA for up to 180 ns).
+     - low
+     - The pull-up waits for the clamp to open.
+     - Own row ``overload_held`` at 10 times full scale.

@@ -86,13 +86,15 @@ module rssi_sequencer (
   // --------------------------------------------------------------------------
 
   // rst_n low or pd high holds the channel. The hold takes effect at once:
-  // rst is asserted and the x clamp closed, and every other switch opens,
-  // dsw among them, because dsw lets go of det 40 to 70 ns after its control
-  // falls and rst conducts some 30 ns after its own. The auto-zero, the short
-  // and the test plate's return wait for two rising edges, and the built
-  // order follows: az with short, then pre, then the z clamp, then the hold
-  // tracking. The x clamp has no series resistor, so the slew-limited fall
-  // of o under az moves x by only a tenth of a volt.
+  // rst is asserted and every other switch opens, dsw among them, because
+  // dsw lets go of det 40 to 70 ns after its control falls and rst conducts
+  // some 30 ns after its own. The auto-zero, the short, the x clamp and the
+  // test plate's return wait for two rising edges, and the built order
+  // follows: az with short and the x clamp, then pre, then the z clamp,
+  // then the hold tracking. The x clamp has no series resistor, so the
+  // slew-limited fall of o under az moves x by only a tenth of a volt, and
+  // closing it with az keeps x from going below vss. Closed at once inside a
+  // window, it pulled x, and through Cls o and det, down by hundreds of mV.
   //
   // pd turns the bias off on its sixth rising edge, once rst holds det, and
   // keeps it off through a reset. Every release, from a reset, a power-down
@@ -144,7 +146,7 @@ module rssi_sequencer (
   assign held[SHORT]     = entry[1] && !entry[2];
   assign held[TP_HI]     = entry[1];
   assign held[PRE]       = entry[2];
-  assign held[CLAMP]     = 1'b1;
+  assign held[CLAMP]     = entry[1];
   assign held[CLAMP_Z]   = entry[3];
   assign held[SAMPLE]    = entry[4];
   assign held[TP_LO]     = 1'b0;

@@ -410,9 +410,9 @@ module sequencer_bench;
 
   // The reset leaves through a two-stage synchroniser, so frame 0 begins on
   // the third rising edge after the release.
-  // Held outputs: rst and the x clamp at once, then az with short and the
-  // test plate's return, pre, the z clamp and the hold, one step a rising
-  // edge.
+  // Held outputs: rst alone at once, then az with short, the x clamp and
+  // the test plate's return, pre, the z clamp and the hold, one step a
+  // rising edge.
   function automatic logic [OUTPUTS-1:0] held_state(input int step, input bit asleep,
                                                     input bit waking);
     logic [OUTPUTS-1:0] state;
@@ -422,7 +422,7 @@ module sequencer_bench;
     state[SHORT] = step == 1;
     state[TP_HI] = step >= 1;
     state[PRE]   = step >= 2;
-    state[CLAMP] = 1'b1;
+    state[CLAMP] = step >= 1;
     state[CLAMP_Z] = step >= 3;
     state[SAMPLE]  = step >= 4;
     state[SLEEP]   = asleep;
@@ -459,8 +459,8 @@ module sequencer_bench;
     running = 1'b1;
   endtask
 
-  // rst and the x clamp at once, dsw open at once, nothing else closed; a
-  // sleeping bias stays off
+  // rst at once, dsw open at once, nothing else closed; a sleeping bias
+  // stays off
   task automatic assert_reset(input bit asleep = 0);
     rst_n   = 1'b0;
     running = 1'b0;
