@@ -54,10 +54,12 @@ let cf = 2e-12 * unit_pf_corner
 let gain_out = v(path_gain)[0]
 
 * The first two falling edges of the sample and the first of the z clamp
-* belong to the reset, ahead of frame 0.
+* belong to the reset, ahead of frame 0. The x clamp starts closed for the
+* operating point and opens at once under the reset, so its edges are
+* counted from 10 ns.
 
 * frame 0 after reset, valid still low, read where valid would end
-meas tran t_open0  WHEN v(clamp_l)=$&logic_half FALL=1
+meas tran t_open0  WHEN v(clamp_l)=$&logic_half FALL=1 TD=10n
 meas tran t_close0 WHEN v(sample_l)=$&logic_half FALL=3
 let t_zero0 = t_open0 + 5n
 let t_read0 = t_close0 + 1.248u
@@ -68,7 +70,7 @@ let frame0_out_error_pct = 100 * ((out_read0 - out_zero0) / (gain_out * ideal0) 
 print frame0_out_error_pct
 
 * first reading under valid, frame 1
-meas tran t_first_open  WHEN v(clamp_l)=$&logic_half FALL=2
+meas tran t_first_open  WHEN v(clamp_l)=$&logic_half FALL=2 TD=10n
 meas tran t_first_close WHEN v(sample_l)=$&logic_half FALL=4
 meas tran t_first_valid WHEN v(valid)=$&logic_half RISE=1
 meas tran t_first_end   WHEN v(valid)=$&logic_half FALL=1
@@ -84,7 +86,7 @@ let first_valid_after_sample_ns = 1e9 * (t_first_valid - t_first_close)
 print first_valid_after_sample_ns
 
 * charge gain over the window of frame 1
-meas tran t_open  WHEN v(clamp_l)=$&logic_half FALL=2
+meas tran t_open  WHEN v(clamp_l)=$&logic_half FALL=2 TD=10n
 meas tran t_close WHEN v(sample_l)=$&logic_half FALL=4
 meas tran o_open  FIND v(xdut.o) AT=$&t_open
 meas tran o_close FIND v(xdut.o) AT=$&t_close
@@ -114,7 +116,7 @@ let charge_gain_out_error_pct = 100 * ((out_final - out_zero) / (gain_out * idea
 print charge_gain_out_error_pct
 
 * frame 4 at 20 nA against the dark frame 3, both read at the end of valid
-meas tran t_open4  WHEN v(clamp_l)=$&logic_half FALL=5
+meas tran t_open4  WHEN v(clamp_l)=$&logic_half FALL=5 TD=10n
 meas tran t_close4 WHEN v(sample_l)=$&logic_half FALL=7
 meas tran t_dark_end WHEN v(valid)=$&logic_half FALL=3
 meas tran t_low_end  WHEN v(valid)=$&logic_half FALL=4
