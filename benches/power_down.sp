@@ -85,7 +85,7 @@ Xdut   vdda vddd 0 det vref ibias out over
 
 .nodeset v(xdut.xsh.h)=0.6 v(xdut.xsh.hs)=0.6 v(xdut.z)=0
 .save v(det) v(vref) v(out) v(valid) v(vdda) v(vddd) v(ibias) v(xdut.rst) v(xdut.sleep)
-.save v(xdut.xcore.rst_g) i(vdda) i(vddd) i(vbsup)
+.save v(dsw_l) i(vdda) i(vddd) i(vbsup)
 
 .control
 tran 2n 28.3u 0 10n
@@ -104,7 +104,10 @@ let bias_source_ua = -1e6 * bias_supply_awake
 print bias_source_ua
 
 * det over the microsecond after pd, and over the rest of the hold up to
-* the first reference release after the wake-up
+* frame 0's dsw. From there det is in a frame's hand-over from the reference
+* switch to the loop, which every frame repeats (2.19 to 2.21 mV at 3/4 of
+* full scale at the fast corner, frames 0 to 5 alike) and which
+* detector_reset_kick and detector_kick_dark judge.
 let t_entry_end = pd_rise + 1u
 meas tran det_at_pd FIND deviation AT=$&pd_rise
 let pd_det_window_mv = 1000 * abs(det_at_pd)
@@ -112,7 +115,7 @@ print pd_det_window_mv
 meas tran entry_high MAX deviation FROM=$&pd_rise TO=$&t_entry_end
 meas tran entry_low  MIN deviation FROM=$&pd_rise TO=$&t_entry_end
 let pd_det_entry_mv = 1000 * max(abs(entry_high), abs(entry_low))
-meas tran t_hold_end WHEN v(xdut.xcore.rst_g)=1.0 FALL=1 FROM=$&pd_fall
+meas tran t_hold_end WHEN v(dsw_l)=$&logic_half RISE=1 FROM=$&pd_fall
 meas tran hold_high MAX deviation FROM=$&t_entry_end TO=$&t_hold_end
 meas tran hold_low  MIN deviation FROM=$&t_entry_end TO=$&t_hold_end
 let pd_det_hold_mv = 1000 * max(abs(hold_high), abs(hold_low))

@@ -24,19 +24,25 @@ amplifier's low-frequency noise by correlated double sampling. Two PMOS
 source followers, each starting from a clamped node, deliver the full swing
 to ``out``.
 
+An overload guard lets go of the reading and holds ``det`` when the light
+is too strong for the range, and flags the frame on ``overrange``. A
+power-down input turns the bias off and holds ``det`` at ``vref``, and every
+release waits for the bias to settle before the first frame.
+
 The following diagram shows the signal path.
 
 .. code-block:: text
 
    photodiode -- det --[dsw]-- fb --+--||Cf (1, 2, 4, 8 pF)--+
-                  |                 |                        |
-                [rst]             ||Cc 4 pF                  |
-                  |                 |                        |
-                 vref               g --[az]-- ctia_amp ---- o --||Cls-- x --SF1--[sample]-- h --||C2-- z --SF2-- out
-                                                                      |                    |         |
-                                                                   [clamp]                Ch      [clamp_z]
+                  |  |              |                        |
+                [rst] \           ||Cc 4 pF                  |
+                  |    overload   |                        |
+                 vref  guard      g --[az]-- ctia_amp ---- o --||Cls-- x --SF1--[sample]-- h --||C2-- z --SF2-- out
+                        |  \                                          |                    |         |
+                      over  trip -> opens dsw, pulls x up          [clamp]                Ch      [clamp_z]
 
-   rssi_sequencer (clk, rst_n, range, test_en) -> level shifters -> switches, valid
+   rssi_sequencer (clk, rst_n, pd, range, test_en, over) -> level shifters -> switches, valid, overrange
+   bias_mirror (ibias) -> vbp, vcp, vcn; off in power-down (sleep), filter shorted after each release (wake)
 
 The circuits are hand-written SPICE on the PDK's thick-oxide devices
 (``sg13_hv_nmos``, ``sg13_hv_pmos``), MIM capacitors (``cap_cmim``, 0.5 pF
@@ -61,16 +67,19 @@ Pin             Kind      Range             Use
 ``out``         analog    0.58 to 2.48 V    held output into 2 pF
 ``clk``         logic     4 MHz             frame clock, both edges used
 ``rst_n``       logic     active low        asynchronous reset of the sequencer
+``pd``          logic     active high       power-down
 ``range[1:0]``  logic     0 to 3            1, 2, 4 or 8 pF from the next frame
 ``test_en``     logic     active high       test frames from the next frame
 ``valid``       logic     active high       ``out`` is held and settled
+``overrange``   logic     active high       with ``valid``: the window tripped the guard
 ==============  ========  ================  ==========================================
 
 ``vref`` carries the photocurrent while ``det`` is held, up to 6 uA, and the
 recharge of ``fb`` in every frame: about 15 uA at its start, decaying over
 about 0.3 us, about 4 pC a frame on range 3. Behind the 100 Ohm source of the
 ``integrate`` bench this moves the ``vref`` pin by 1.0 (slow) to 1.9 mV
-(fast).
+(fast). In overload the guard holds ``det`` from ``vref`` too, with up to the
+whole photocurrent.
 
 3 Operation
 -----------
@@ -83,48 +92,44 @@ of the frame. An interval that wraps continues into the next frame.
 Phase       Asserted            Effect
 ==========  ==================  ==============================================
 az          3.500 to 0.875      auto-zero switch closed
-rst         3.375 to 1.000      ``det`` tied to ``vref``
+rst         3.375 to 1.000      ``det`` tied to ``vref``, the guard cleared
 tp_hi       3.500 to 1.000      test plate at ``vref``
 dsw         0.750 to 3.375      ``det`` joined to ``fb``
 short       3.500 to 3.625      ``fb`` shorted to ``o``
 pre         3.625 to 0.625      ``fb`` recharged towards ``vref``
-clamp       3.750 to 1.000      ``x`` clamped
-clamp_z     0.625 to 1.250      ``z`` clamped, its release opens the window
+clamp_z     0.625 to 1.125      ``z`` clamped
+clamp       3.750 to 1.250      ``x`` clamped, its release opens the window
 sample      0.750 to 3.250      hold tracks, its opening closes the window
-tp_lo       1.750 to 3.000      test plate at ``vss``, test frames only
+tp_lo       1.750 to 3.375      test plate pulled down, test frames only
 valid       3.375 to 0.500      the ADC may sample ``out``
+overrange   3.375 to 0.500      with ``valid``, when the window tripped
 ==========  ==================  ==============================================
 
-The reference and ``dsw`` switches switch through gate resistors, and
-``dsw`` lags the reference switch by about 40 ns, so that at the end of the
-window the reference switch holds ``det`` before ``dsw`` lets go. Range and
-test requests pass two flip-flops and a third stage, and are taken at
-3.625 us only when the last two synchronised samples agree. Otherwise the
-previous range or mode is kept for one more frame. After reset ``valid``
-stays low until a window has been sampled on the range and mode that the pins
-asked for, which is the second frame. ``valid`` ends 125 ns before the ``z``
-clamp closes, so ``out`` holds for an ADC that samples on the falling edge.
+The window runs from the ``x`` clamp's release at 1.25 us to the hold's
+opening at 3.25 us. The ``z`` clamp lets go first, while ``x`` is still
+clamped, and the sample line is delayed by about 17 ns, the hold's lag
+behind ``x``, so both ends of the window are read through the same lag and
+the window is 2 us for any shape of current. The reference and ``dsw``
+switches switch through gate resistors, and ``dsw`` lags the reference
+switch by about 40 ns, so that at the end of the window the reference
+switch holds ``det`` before ``dsw`` lets go. Range and test requests pass
+two flip-flops and a third stage, and are taken at 3.625 us only when the
+last two synchronised samples agree. Otherwise the previous range or mode
+is kept for one more frame. After a release ``valid`` stays low until a
+window has been sampled on the range and mode that the pins asked for, which
+is the second frame. ``valid`` ends 125 ns before the ``z`` clamp closes,
+so ``out`` holds for an ADC that samples on the falling edge.
 
 ``range`` selects the feedback groups, which add up: group A (1 pF) is
 always in, ``en_b`` adds B from range 1, ``en_c`` adds C from range 2 and
-``en_d`` adds D on range 3. While ``rst_n`` is low the sequencer holds the
-end of a frame: ``az``, ``rst``, ``tp_hi``, ``clamp``, ``sample`` and ``pre``
-asserted, every other phase and ``valid`` low, range 0. ``rst_n`` is
-released through two flip-flops, and frame 0 begins on the third rising
-clock edge after its release.
-
-The reset is asserted asynchronously and is meant for power-up and test.
-Asserted inside a window, it closes the auto-zero switch while ``dsw`` is
-still on, and ``det`` moves by several hundred millivolts for about 70 ns.
+``en_d`` adds D on range 3. A group's select lines rise in about 150 ns and
+fall in about 30 ns, and its park lines rise in about 150 ns, so select and
+park switches break before they make.
 
 In the 1 pF range a full-scale current of 0.75 uA moves ``o`` by 1.5 V over
 the window, and the ranges scale by 2. The change at ``out`` is the change of
-``o`` times the output-path gain, stated as 0.985. The hold follows ``x`` with
-a lag of about 20 ns, which is longer while ``z`` is clamped, so for a
-constant current the held change is that of a window about 0.5 % longer than
-2 us. The output-path gain is 0.987 to 0.988 for a constant current
-(``channel``) and 0.976 to 0.980 for a test step (``test_mode``), over the
-three corners with the core extracted.
+``o`` times the output-path gain, stated as 0.976: the two followers and the
+capacitive dividers of Cls and C2. @PATHGAIN@
 
 The figure shows the phases of a test frame as the sequencer makes them in
 Icarus Verilog (``make figures``, ``scripts/plot_timing.py``).
@@ -133,14 +138,69 @@ Icarus Verilog (``make figures``, ``scripts/plot_timing.py``).
 
 3.1 Test mode
    With ``test_en`` high, the next frame taken is a test frame: ``tp_lo``
-   pulls the bottom of the 0.5 pF test plate from ``vref`` to ``vss`` inside
-   the window, and the plate puts ``vref`` times 0.5 pF onto ``det``. ``o``
-   steps by 0.5, 0.25, 0.125 and 0.0625 V on ranges 0 to 3. Read against a
-   dark frame, the step checks the gain of every range without light: 0.70
-   to 1.50 % above ``vref`` times Ct over Cf at ``o``, and 0.21 to 0.54 %
-   above it through the stated 0.985 at ``out`` (``test_mode``, three
-   corners, core extracted). The photocurrent adds to the step, so a test
-   frame is read in the dark or against a frame of the same light.
+   pulls the bottom of the 0.5 pF test plate from ``vref`` towards ``vss``
+   with about 1 uA, so that the plate falls in about 0.5 us inside the
+   window and ``det`` follows it as it follows a photocurrent, and the plate
+   puts ``vref`` times 0.5 pF onto ``det``. ``o`` steps by 0.5, 0.25, 0.125
+   and 0.0625 V on ranges 0 to 3. Read against a dark frame, the step checks
+   the gain of every range without light: @TESTSTEP_O@ % from ``vref``
+   times Ct over Cf at ``o``, and @TESTSTEP_OUT@ % through the stated 0.976
+   at ``out`` (``test_mode``, three corners, core extracted). ``det`` moves
+   by at most @DIP@ mV during the step, and the guard does not trip. The
+   photocurrent adds to the step, so a test frame is read in the dark or
+   against a frame of the same light.
+
+3.2 Reset and power-down
+   ``rst_n`` low or ``pd`` high holds the channel. The hold takes effect at
+   once: ``rst`` ties ``det`` to ``vref``, every other switch opens,
+   ``dsw`` among them, ``valid`` and ``overrange`` fall, and the range goes
+   to 0. Then one step on each rising clock edge: two edges later the
+   auto-zero, the short, the ``x`` clamp and the test plate's return close,
+   then ``pre``, then the ``z`` clamp, then the hold tracks. A reset inside
+   a window therefore leaves ``det`` within @RESETWIN@ mV of ``vref``
+   (``reset_window``, half scale on range 0 and in a test frame), and the
+   reset is asynchronous: with no clock, the outputs stand at the first
+   step.
+
+   With ``pd`` high the bias is turned off on its sixth rising clock edge,
+   once ``rst`` holds ``det``, and stays off through a reset. Asleep the
+   channel takes @PDCUR27@ nA at 27 C and @PDCUR95@ nA at 95 C from
+   ``vdda`` and ``vddd``, the bias source's current included (typical,
+   the sequencer's own leakage not included), and ``det`` stays within
+   @PDDET@ mV of ``vref`` with 6 uA of light. Every release, of ``pd``, of
+   ``rst_n`` or at power-up, shorts the bias filter for 8 rising edges so
+   that the bias lines settle in 2 us, and frame 0 begins on the tenth
+   rising edge after the release. The first ``valid`` comes @WAKEF@ frames
+   after ``pd`` falls, and its reading is within @WAKE@ mV of a settled one
+   (``power_down``, 3/4 of full scale on range 0).
+
+3.3 Overload guard
+   Above about 1.3 times full scale the loop runs out of swing before the
+   window closes and would let go of ``det``. A comparator trips when
+   ``det`` falls @TRIP@ mV below ``vref`` (designed 45 mV, 5 uA through
+   9 kOhm in one half of a PMOS pair; @TRIP3S@ mV as mean and 3 sigma of 30
+   mismatch samples at each corner). The trip sets a latch, which closes a
+   switch from ``vref`` to ``det``, opens ``dsw`` through the drivers so
+   that the integration stops, pulls ``x`` up once its clamp is open, and
+   raises ``over`` at ``vddd``. It responds in @RESP@ ns to ``det`` falling
+   at 5.6 mV/ns (10 times full scale on range 3). The latch is cleared
+   while the reference switch holds ``det``, by ``arm``, which falls
+   @ARMLAG@ ns after the reference switch's gate passes two thirds of
+   ``vdda``. The sequencer takes ``over`` at the hold's opening and shows
+   it as ``overrange`` with ``valid``. The guard adds at most @DETLOAD@ fF
+   and @LEAK@ pA to ``det`` and takes at most @GUARDI@ uA.
+
+   In the ``overload`` bench ``det`` stays within @OVDET@ mV of ``vref`` up
+   to 4 times full scale and above @OVFAR@ V at 10 times, and the flagged
+   readings stay above the full-scale one (at least @OVHELD@ mV more). The
+   half-scale frame after the overloads reads within @OVREC@ mV of the one
+   before, and ``overrange`` rises on the frames at 2, 4 and 10 times full
+   scale and on no other (@OVFLAG@ wrong flags). The figure gives the held
+   change at ``out`` in full scales, and the lowest ``det``, against the
+   current on ranges 0 and 3 at the typical corner (@OVFIGRUN@,
+   ``scripts/plot_overload.py``).
+
+   .. image:: overload_transfer.png
 
 4 Characteristics
 -----------------

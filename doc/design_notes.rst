@@ -575,28 +575,47 @@ named. The figures of the finished design are those of the README.
 10.4 Reset and power-down inside a window
    The sequencer's reset closed the auto-zero switch at once, while ``dsw``
    still joined ``det`` to ``fb`` (note 6.11). rst_n low or pd high now
-   holds the channel: ``rst`` is asserted and the ``x`` clamp closed at
-   once, every other switch opens, and the auto-zero with the short and the
-   plate's return follow two rising edges later, then ``pre``, the ``z``
-   clamp and the hold. After a reset the steps run from the release, so the
+   holds the channel: ``rst`` is asserted at once and every other switch
+   opens, and the auto-zero with the short, the ``x`` clamp and the plate's
+   return follow two rising edges later, then ``pre``, the ``z`` clamp and
+   the hold. After a reset the steps run from the release, so the
    outputs are known at power-up with no clock. The review of the built
    design found three faults in the first version of this path. The range
    lines fell at once, and the level shifter's ``out_n`` rises about 1.5 ns
    before its ``out`` falls, so for that overlap a group's park and select
    switches tied ``o`` to ``vref``: ``det`` reached -157 mV on range 3 at
    3/4 of full scale and -46 mV on range 1 (review decks). The range lines
-   now rise slowly and fall fast (0.6 MOhm onto 0.25 pF), so select and
+   now rise slowly (0.6 MOhm onto 0.25 pF, about 150 ns), so select and
    park break before make, and the park switches close about 100 ns after a
-   hold, once ``rst`` has ``det``. A reset while asleep turned the bias on
+   hold, once ``rst`` has ``det``. The select lines first fell in a few ns,
+   and inside a window the charge of the select switches' channels on the
+   ``fb`` side reached ``det`` faster than the loop takes it (20 mV on
+   range 3, scratch deck); they now fall through 0.12 MOhm in about 30 ns. A reset while asleep turned the bias on
    at once and skipped the wake, and pd with rst_n low never slept; the bias
    now sleeps on pd alone, and every release shorts the bias filter, also
    after a power-up, where the bias lines start from ``vdda``. A hold
    between 1.0 and 1.25 us opened the closed ``x`` clamp while ``o`` stood
    above its reset level, and ``x`` went to -0.57 V when ``az`` returned
-   ``o``. Without its series resistor the clamp can stay closed: the
-   slew-limited fall of ``o`` moves ``x`` by about 0.14 V. The row
-   ``reset_in_window`` reads 0.82 mV in the half-scale window and 0.86 mV in
-   the test frame (range 0).
+   ``o``. The ``x`` clamp was then closed at once on a hold, and the first
+   whole run read ``pd_det`` 103 to 113 mV and ``reset_in_window`` 67 to
+   77 mV at the three corners: inside a window the clamp pulled ``x`` down
+   to its clamp level, and through Cls ``o`` and, before ``rst`` conducted
+   and ``dsw`` let go, ``det``. The clamp now closes with ``az``, two
+   rising edges after the hold, when ``rst`` holds ``det``; without its
+   series resistor the slew-limited fall of ``o`` under ``az`` moves ``x``
+   by about 0.14 V, so ``x`` stays above ``vss``. A hold in the window at
+   3/4 of full scale on range 3 (scratch deck, typical) then left ``det``
+   5.9 mV from ``vref``, of which 4.4 mV is the window's own offset at that
+   current (``detector_bias``), against 198 mV before. ``pd_det`` then
+   read 1.44 to 2.17 mV, the largest at the fast corner just before frame
+   0's reference release after the wake-up. A run of that corner with the
+   waveforms kept showed the same -2.19 to -2.21 mV at that moment in frames
+   0, 1, 2, 3 and 5, the hand-over from the reference switch to the loop at
+   3/4 of full scale, and -0.04 to -0.06 mV asleep and through the wake. The
+   hold in ``pd_det`` now ends where frame 0 joins ``det`` to ``fb``; the
+   hand-over is judged by ``detector_reset_kick`` and
+   ``detector_kick_dark``. The rows read @RESETWIN@ mV
+   (``reset_in_window``, range 0) and @PDDET@ mV (``pd_det``).
 
 10.5 Overload guard
    The comparator's trip point is set by 5 uA through 9 kOhm in the source
@@ -642,4 +661,29 @@ named. The figures of the finished design are those of the README.
    channel, the ``window`` and ``guard`` benches still instantiated the
    channel and the bias mirror with their former ports and could not run,
    which the review found. ``signoff sim`` of a bench with mismatch rows
-   starts every sample at once unless ``--samples 0`` is given.
+   starts every sample at once unless ``--samples 0`` is given. Once the
+   reset opened the ``x`` clamp, the ``channel`` bench, whose operating
+   point starts with the clamp closed, counted its opening at 1.5 ns as
+   frame 0's window and read the charge gain 67 % low at every corner; it
+   now counts the clamp's edges from 10 ns.
+
+10.9 Run time of the whole sign-off
+   With the guard, the power-down and the new benches, CI on a 2-core
+   machine stopped at its 7200 s limit in the planted faults, after 4934 s
+   of ``spec``. ngspice spent 82 % of a ``test_mode`` run (range 3, typical,
+   241 s on one thread) evaluating devices: the channel holds 439
+   transistors, 124 of them in the extracted core, because Magic writes
+   every finger of a transistor as a device of its own, and ``reltol`` of
+   1e-4 with a 2 ns step limit took 9649 time points over 12.6 us. A
+   relative tolerance of 1e-3 with a 10 ns step limit took 2675 points and
+   101 s, and the test step moved by 0.005 %; the core's fingers merged
+   into 36 multiplied devices, whose junction areas are the fingers' means
+   and whose mismatch the kit scales with m*w*l, then took 71 s with the
+   same figures to 0.001 %. The merge is ``layout/merge_fingers.py``, run
+   on Magic's extraction by ``make layout-net``, and signoff simulates its
+   netlist as the project's own extraction. In the first whole run at
+   1e-3, one 8 ns step across the sample's edge set the guard's latch at the
+   slow corner, and the test step on range 2 read 101.5 % high with a trip
+   (``test_mode``), and range 0 tripped at start-up. At 3e-4 both runs read
+   normally (-0.04 % and -0.27 %, no trip), with 3839 to 3859 points a
+   run, so the tolerance is 3e-4. @CIRUN@

@@ -376,8 +376,8 @@ as schematics, unless noted.
    * - B3
      - A reset inside the window moved ``det`` by 639 mV.
      - medium
-     - The sequencer's hold: ``rst`` at once, ``az``, ``short`` and
-       ``tp_hi`` two rising edges later (design notes, 10.4).
+     - The sequencer's hold: ``rst`` at once, ``az``, ``short``, ``tp_hi``
+       and the ``x`` clamp two rising edges later (design notes, 10.4).
      - Own row ``reset_in_window``: @RESETWIN@ mV, met.
    * - B4
      - The repaired reset kick after a dark frame was printed but gated by
@@ -493,9 +493,13 @@ channel. Its faults are entered below.
      - A hold between 1.0 and 1.25 us opened the closed ``x`` clamp, and
        ``x`` fell to -0.57 V when ``az`` returned ``o``.
      - low
-     - The ``x`` clamp closes at once on a hold; without its series
-       resistor the fall of ``o`` moves ``x`` by about 0.14 V.
-     - ``sequencer_bench`` checks the clamp at every held edge.
+     - The ``x`` clamp closes with ``az``, two rising edges after the
+       hold; without its series resistor the fall of ``o`` moves ``x`` by
+       about 0.14 V. Closed at once, as first repaired, it pulled ``x``,
+       and through Cls ``o`` and ``det``, down inside a window (``pd_det``
+       103 to 113 mV, ``reset_in_window`` 67 to 77 mV; design notes, 10.4).
+     - ``sequencer_bench`` checks the clamp at every held edge; own rows
+       ``reset_in_window`` and ``pd_det`` above.
    * - G6
      - Light above about 13 times full scale on range 0 trips the guard
        while the ``x`` clamp is closed, and the pull-up fought the clamp

@@ -18,7 +18,12 @@ from rssi.spicedata import BenchDataError
 def main(runs, corner, target):
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.4), dpi=100)
     for range_index in (0, 3):
-        log = Path(runs) / f"{corner}_range_index_{range_index}.0" / "run.log"
+        # signoff sim names the folder after the value as it was given
+        # (range_index_0.0), signoff run after the row's value (range_index_0)
+        folders = [Path(runs) / f"{corner}_range_index_{range_index}{suffix}"
+                   for suffix in (".0", "")]
+        log = next((folder / "run.log" for folder in folders if folder.is_dir()),
+                   folders[0] / "run.log")
         points = transfer(read_run(log))
         multiples = [multiple for multiple, _, _ in points]
         upper.plot(multiples, [held for _, held, _ in points], marker="o",

@@ -13,8 +13,11 @@ the photodiode. A charge-injection test mode steps 0.5 pF by `vref` into
 `det`, so that the gain of every range can be checked without light. A
 SystemVerilog sequencer makes every phase from the 4 MHz clock, and a
 real-number SystemVerilog model of the channel, fitted to the transistors at
-each corner, runs with it. The integrator core is drawn, and every bench
-that runs it simulates its extracted netlist.
+each corner, runs with it. An overload guard holds `det` near `vref` when the
+light is too strong for the range and flags the reading on `overrange`, and a
+power-down input turns the bias off with `det` held, waking it before the
+first frame. The integrator core is drawn, and every bench that runs it
+simulates its extracted netlist.
 
 ```
                  vref            vref/vss
@@ -36,7 +39,9 @@ that runs it simulates its extracted netlist.
               |     g ---[az]--- (150 uA, cascoded) ---- o ---||Cls 4 pF--- x ---SF1---[sample]--R--- h ---||C2 4 pF--- z ---SF2--- out
               |                                                             |                             |                |         |
               |                                                          [clamp]                        Ch 4 pF        [clamp_z]   2 pF ADC
-  bias_mirror (5 uA in) -> vbp, vcp, vcn         rssi_sequencer (clk, rst_n, range, test_en) -> level shifters -> switches, valid
+  bias_mirror (5 uA in) -> vbp, vcp, vcn, off in power-down     rssi_sequencer (clk, rst_n, pd, range, test_en, over) -> level shifters -> switches, valid, overrange
+
+  overload_guard: det more than about 45 mV below vref -> latch -> switch vref to det, trip (opens dsw, pulls x up), over -> sequencer
 ```
 
 ## Results
@@ -87,22 +92,23 @@ the drawn core off alone: DRC clean, LVS match and `core_gain` 72.49 to
 | out_hold, own row, 20 ns after `valid` falls (mV) | at most 1 | 0 | 0.001 | fast | met, core extracted |
 | test_step_out, own row, at `out` through 0.985 (%) | -2 to 2 | 0.21 | 0.54 | typical, range 3 | met, core extracted |
 
-The photodiode bias holds within 2 mV in the dark (0.06 to 0.11 mV) and at
-full scale on range 0 only at the slow corner (1.99 mV; 2.09 typical, 2.31
-fast). At full scale on ranges 1 to 3 `det` sits 2.6 to 6.2 mV below `vref`
-(`integrate`, every range), by the photocurrent's drop in the reference path
-and by the amplifier's output current over its gm. Three
-recorded attempts are in the design notes, section 6.1, and the rows stay in
-`signoff/pending` with their best figures. The noise figure is an estimate
-from `.noise` plus the kT/C of every reset and hold capacitor, because
-ngspice has no periodic noise analysis and its devices are silent in
-transient. Of the planted faults, `cascode_bias` is not caught by the gain
-row and is caught by the headroom row (`cascode_headroom`), `bank_units` is
-caught by the test step, `late_sample` by the sequencer's testbench, and the
-layout fault `layout_group` by LVS of the drawn core. `signoff/pending`
-lists every miss, and CI prints that list. The
-datasheet is `doc/datasheet.rst`, the design notes are
-`doc/design_notes.rst` and the review table is `doc/design_review.rst`.
+The photodiode bias holds within 2 mV in the dark (@DARK@ mV) but not at
+full scale on range 3 (@R3BIAS@ mV) and, at the fast corner, not on range 0
+(@R0BIAS@ mV), by the photocurrent's drop in the reference path and the
+amplifier's output current over its gm. Three recorded attempts are in
+`records/attempts/` and the design notes, sections 6.1 and 6.2, and the
+three rows carry `out_of_reach` and stay in `signoff/pending` with their best
+figures. The noise figure is an estimate from `.noise` plus the kT/C of every
+reset and hold capacitor, because ngspice has no periodic noise analysis and
+its devices are silent in transient. Of the planted faults, `cascode_bias`
+is not caught by the gain row and is caught by the headroom row
+(`cascode_headroom`), `bank_units` is caught by the test step,
+`guard_inputs` (the guard's comparator inputs swapped) by the trip-point
+row, `late_sample` by the sequencer's testbench, and the layout fault
+`layout_group` by LVS of the drawn core. `signoff/pending` lists every miss,
+and CI prints that list. The datasheet is `doc/datasheet.rst`, the design
+notes are `doc/design_notes.rst` and the review tables are
+`doc/design_review.rst`.
 
 ## Use
 
@@ -125,9 +131,12 @@ each configuration in `signoff/`):
 
 `.ci/run` installs the Debian packages it needs, runs the second command
 and prints `signoff/pending`. `make layout` draws the core into
-`build/gds/integrator_core.gds`, `make logic` runs the sequencer's
+`build/gds/integrator_core.gds`, `make layout-net` extracts it with Magic
+and merges its parallel fingers into the netlist that the benches simulate,
+`make logic` runs the sequencer's
 testbenches, `make flow` takes the sequencer through the OpenROAD flow
-(`$FLOW_HOME`), and `make figures` redraws the frame timing. `make records`
+(`$FLOW_HOME`), `make figures` redraws the frame timing, and `make overload-figure` the
+overload transfer. `make records`
 runs the recorded runs and `make sweeps` the model's sweeps, which CI does
 not run, into `build/records/` and `build/sweeps/`.
 
@@ -141,7 +150,7 @@ not run, into `build/records/` and `build/sweeps/`.
 | `tb/` | the sequencer's testbench and reset test |
 | `flow/` | the OpenROAD flow of the sequencer: configuration, constraints, script |
 | `benches/` | ngspice decks, one a bench, and their shared stimuli |
-| `layout/` | the layout script of the integrator core |
+| `layout/` | the layout script of the integrator core and the finger merge of its extraction |
 | `rssi/` | measurement code that the benches' post scripts run |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `records/` | configurations of the recorded runs, off the sign-off corners |
