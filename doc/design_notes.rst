@@ -614,8 +614,8 @@ named. The figures of the finished design are those of the README.
    3/4 of full scale, and -0.04 to -0.06 mV asleep and through the wake. The
    hold in ``pd_det`` now ends where frame 0 joins ``det`` to ``fb``; the
    hand-over is judged by ``detector_reset_kick`` and
-   ``detector_kick_dark``. The rows read @RESETWIN@ mV
-   (``reset_in_window``, range 0) and @PDDET@ mV (``pd_det``).
+   ``detector_kick_dark``. The rows read 0.79 to 1.02 mV
+   (``reset_in_window``, range 0) and 1.08 to 1.62 mV (``pd_det``).
 
 10.5 Overload guard
    The comparator's trip point is set by 5 uA through 9 kOhm in the source
@@ -686,4 +686,24 @@ named. The figures of the finished design are those of the README.
    slow corner, and the test step on range 2 read 101.5 % high with a trip
    (``test_mode``), and range 0 tripped at start-up. At 3e-4 both runs read
    normally (-0.04 % and -0.27 %, no trip), with 3839 to 3859 points a
-   run, so the tolerance is 3e-4. @CIRUN@
+   run, so the tolerance is 3e-4. Two mismatch samples then stopped with
+   'timestep too small' on ``vref``, one at the auto-zero's edge
+   (``integrate``, sample 17) and one at the latch's clear (``guard``,
+   sample 12); both ran at 1e-4 and at 2e-4, and with ``trtol`` of 1, and
+   an absolute voltage tolerance of 10 uV (against the 300 uV that the
+   relative one allows at 1 V) clears both, so ``vntol`` is 1e-5. A
+   ``test_mode`` run at 3e-4 with a 50 ns step limit took 21 % fewer
+   points but more iterations a point, and the sequencer's output delay and
+   edges in the ``channel`` bench changed neither its 13,770 points nor its
+   4,025 rejected steps, which make a co-simulated frame cost about twice a
+   phase-driven one.
+
+   ``.ci/run`` on a fresh clone (2026-12-20, 8 cores) then took 55 min 32 s
+   and 303 min of CPU (18,076 s user, 115 s system), against more than
+   120 min before; ``spec`` took 2307 s and the planted faults 944 s. The
+   runs' own times add up to linearity 3575 s, gain_ratio 3315 s (30
+   samples), integrate 3014 s (45 runs, 30 of them samples), overload
+   2091 s, the ``bank_units`` fault 1777 s (12 ``test_mode`` runs, one
+   after another), test_mode 1204 s, power_down 1172 s and channel 883 s.
+   303 min is over the aim of about 180 min, and a 2-core machine would
+   need at least 152 min; it stays an open item.

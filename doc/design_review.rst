@@ -341,9 +341,10 @@ The built channel, with the core extracted, was read as netlists and
 waveforms and run with an independent deck, and the plan's new section on
 the overload guard and power-down was given with the specification to one
 fresh reviewer. Each finding is entered below with its fix and the run that
-now covers it. Results are from ``signoff run signoff/rssi.toml`` over the
-typical, slow and fast corners with the core extracted and the other blocks
-as schematics, unless noted.
+now covers it. Results are from ``signoff run signoff/rssi.toml`` in
+``.ci/run`` on a fresh clone (2026-12-20) over the typical, slow and fast
+corners with the core extracted and the other blocks as schematics, unless
+noted.
 
 .. list-table::
    :header-rows: 1
@@ -362,7 +363,7 @@ as schematics, unless noted.
      - The ``z`` clamp lets go at 1.125 us while ``x`` is still clamped,
        the ``x`` clamp's release opens the window at 1.25 us, and the
        sample line is delayed by the hold's lag (design notes, 10.1).
-     - Own row ``window_slope``: @WINDOW@ %, met (-2.47 / +2.60 % before,
+     - Own row ``window_slope``: -0.36 to -0.09 %, met (-2.47 / +2.60 % before,
        typical).
    * - B2
      - The test step read 0.7 to 1.5 % above Ct*vref/Cf at ``o``, cause
@@ -372,19 +373,19 @@ as schematics, unless noted.
        full gate drive, landed on the plate (1.3 % on range 0). The switch
        is driven at a mirror level and turns off after the window (design
        notes, 10.2).
-     - Row ``test_step``: @TESTSTEP@ %, met.
+     - Row ``test_step``: -0.52 to 0.00 %, met.
    * - B3
      - A reset inside the window moved ``det`` by 639 mV.
      - medium
      - The sequencer's hold: ``rst`` at once, ``az``, ``short``, ``tp_hi``
        and the ``x`` clamp two rising edges later (design notes, 10.4).
-     - Own row ``reset_in_window``: @RESETWIN@ mV, met.
+     - Own row ``reset_in_window``: 0.79 to 1.02 mV, met.
    * - B4
      - The repaired reset kick after a dark frame was printed but gated by
        no row.
      - low
      - Own row.
-     - Own row ``detector_kick_dark``: @KICK@ mV, met.
+     - Own row ``detector_kick_dark``: 0.26 to 0.89 mV, met.
    * - B5
      - Closing the auto-zero switch on the synchroniser's first edge came
        before ``dsw`` had opened, the reset state's ``tp_hi`` put 0.5 pC
@@ -393,7 +394,7 @@ as schematics, unless noted.
      - high
      - The hold above; the bias is turned off on the sixth rising edge of
        pd, once ``rst`` holds ``det``.
-     - ``reset_in_window`` in a test frame, ``pd_det`` (@PDDET@ mV, met),
+     - ``reset_in_window`` in a test frame, ``pd_det`` (1.08 to 1.62 mV, met),
        and the sequencer's testbench, which checks every held output at
        every edge of a reset and a power-down (row ``logic_bench``, 0
        failures).
@@ -402,7 +403,7 @@ as schematics, unless noted.
        test frame, past the guard's trip point.
      - high
      - Plate pull-down of about 1 uA, slow return (design notes, 10.3).
-     - Own row ``test_det_dip``: @DIP@ mV, met (85.7 to 105.2 mV before,
+     - Own row ``test_det_dip``: 0.89 to 1.56 mV, met (85.7 to 105.2 mV before,
        typical); own row ``guard_test``: 0 trips.
    * - B7
      - ``overrange`` would miss trips in the last 0.5 us of the window.
@@ -416,9 +417,9 @@ as schematics, unless noted.
        before the reference switch conducted.
      - medium
      - ``arm`` lags the reference switch's own gate.
-     - Own row ``guard_arm_lag``: @ARMLAG@ ns, met; own rows
-       ``overload_det`` (@OVDET@ mV) and ``overload_det_far``
-       (@OVFAR@ V), met.
+     - Own row ``guard_arm_lag``: 33 to 94 ns, met; own rows
+       ``overload_det`` (56.9 to 70.3 mV) and ``overload_det_far``
+       (0.914 to 0.938 V), met.
    * - B9
      - With ``det`` on ``vref`` the loop is open, and a guarded reading
        could fall below full scale.
@@ -426,19 +427,20 @@ as schematics, unless noted.
      - A trip opens ``dsw``, and also pulls ``x`` up once its clamp is
        open, because at 10 times full scale ``o`` reaches its top before
        the window opens (design notes, 10.5).
-     - Own row ``overload_held``: @OVHELD@ mV, met.
+     - Own row ``overload_held``: 620 to 1043 mV, met.
    * - B10
      - Sinking the bias input in power-down still took 5 uA from the
        source.
      - low
      - The bias input is opened by a series switch.
-     - Own row ``pd_current``: @PDCUR@ nA, met.
+     - Own rows ``pd_current`` and ``pd_current_hot``: 37 nA at 27 C and
+       53 nA at 95 C, met.
    * - B11
      - The plan gave ``det``'s fall in overload as 50 mV/ns.
      - correction
      - 5.6 mV/ns at 10 times full scale on range 3; the guard's response
        budget is 30 ns.
-     - Own row ``guard_response``: @RESP@ ns, met.
+     - Own row ``guard_response``: 14.9 to 15.0 ns, met.
 
 6 Review of the overload guard, power-down, hold and window as built
 --------------------------------------------------------------------
@@ -478,7 +480,10 @@ channel. Its faults are entered below.
      - Range lines rise slowly and fall fast, so select and park break
        before make, and parking comes about 100 ns after a hold (design
        notes, 10.4).
-     - @G3RUN@
+     - Scratch deck, a hold inside the window at 3/4 of full scale on
+       range 3 (typical): ``det`` 5.9 mV from ``vref``, of which 4.4 mV is
+       the window's own offset, against 198 mV before; own row
+       ``reset_in_window`` (range 0): 0.79 to 1.02 mV, met.
    * - G4
      - A reset while asleep turned the bias on at once and skipped the
        wake, so the first valid reading came from a bias at about 30 % of
@@ -487,8 +492,8 @@ channel. Its faults are entered below.
      - The bias sleeps on pd alone, and every release, power-up included,
        shorts the bias filter and waits for it.
      - ``sequencer_bench`` covers a reset while asleep and pd while reset;
-       own rows ``wake_error`` (@WAKE@ mV) and ``wake_frames``
-       (@WAKEF@), met.
+       own rows ``wake_error`` (0.425 to 0.751 mV) and ``wake_frames``
+       (2.45), met.
    * - G5
      - A hold between 1.0 and 1.25 us opened the closed ``x`` clamp, and
        ``x`` fell to -0.57 V when ``az`` returned ``o``.

@@ -49,52 +49,80 @@ simulates its extracted netlist.
 The table gives every row of the specification and the project's own rows,
 from `signoff run signoff/rssi.toml` in `.ci/run` on a fresh clone
 (2026-12-20), over the typical, slow and fast corners, with the integrator
-core extracted and the other blocks as schematics (signoff labels such a run
-"schematic", because not every block is drawn). The least and greatest value
-are over the corners and, where the row asks for them, ranges, temperatures
-and 30 mismatch samples. `signoff run signoff/integrator_core.toml` signs
-the drawn core off alone: DRC clean, LVS match and `core_gain` 72.49 to
-73.21 dB extracted, SIGNOFF PASS.
+core extracted (Magic's netlist with its parallel fingers merged) and the
+other blocks as schematics (signoff labels such a run "schematic", because
+not every block is drawn). The least and greatest value are over the corners
+and, where the row asks for them, ranges, temperatures and 30 mismatch
+samples; for the gain ratios the greatest is the mean plus 3 sigma.
+`signoff run signoff/integrator_core.toml` signs the drawn core off alone:
+DRC clean, LVS match and `core_gain` 72.49 to 73.21 dB extracted, SIGNOFF
+PASS.
 
 | Row | Limit | Least | Greatest | Worst at | Status |
 |---|---|---|---|---|---|
-| gain, open-loop DC gain at mid-swing (dB) | at least 60 | 72.49 | 73.21 | fast | met, core extracted |
-| detector_hold, `det` change over 1.5 V, 1 pF (mV) | at most 2 | 0.99 | 1.03 | fast | met, core extracted |
-| pm_reset, phase margin in reset, each range (deg) | at least 45 | 48.2 | 55.2 | slow, range 0 | met, schematic of the core's network |
-| pm_integrate, phase margin in integration, each range (deg) | at least 45 | 69.7 | 80.6 | slow, range 3 | met, schematic of the core's network |
-| function_typical, charge gain error at `o` (%) | -3 to 3 | -0.72 | -0.72 | typical | met, core extracted |
-| function, charge gain error at `o` (%) | -3 to 3 | -0.86 | -0.62 | fast | met, core extracted |
-| settling, held `out` at `valid` (mV) | at most 1 | 0.235 | 0.346 | fast | met, core extracted |
-| inl, each range (% of full scale) | at most 1 | 0.062 | 0.113 | slow, range 0 | met, core extracted |
-| inl_stretch (% of full scale) | at most 0.3 | 0.062 | 0.113 | slow, range 0 | met, core extracted |
-| test_step, against a dark frame, each range (%) | -2 to 2 | 0.70 | 1.50 | fast, range 3 | met, core extracted |
-| ratio_2to1, 3 sigma of 30 samples (%) | -1 to 1 | | 0.24 | typical | met, core extracted |
-| ratio_4to1, 3 sigma of 30 samples (%) | -1 to 1 | | 0.34 | typical | met, core extracted |
-| ratio_8to1, 3 sigma of 30 samples (%) | -1 to 1 | | 0.34 | typical | met, core extracted |
-| noise, 1 pF, 27 and 95 C, estimate (e-) | at most 1200 | 661 | 736 | 95 C | met, core extracted |
-| noise_stretch, 27 C, estimate (e-) | at most 800 | 661 | 661 | 27 C | met, core extracted |
-| power, 3.3 V, 27 C (mW) | at most 1.0 | 0.738 | 0.738 | typical | met, core extracted |
-| core_area, reported only (um²) | none | 43,388 | 43,388 | | drawn core |
-| model_agreement, model against transistors at full scale (mV) | at most 10 | 2.99 | 4.10 | fast | met, core extracted |
-| logic_bench, failures of the sequencer testbench | 0 | 0 | 0 | | met, Icarus |
-| logic_reset, unknown outputs after reset | 0 | 0 | 0 | | met, Icarus |
-| logic_route, violations after the OpenROAD flow | 0 | 0 | 0 | | met |
-| logic_slack_slow, worst of setup and hold, 5 % derate (ns) | at least 0 | +0.320 | +0.320 | hold | met, kit's slow library |
-| logic_slack_fast, worst of setup and hold, 5 % derate (ns) | at least 0 | +0.101 | +0.101 | hold | met, kit's fast library |
-| detector_hold_ranges, own row, every range (mV) | at most 2 | 0.99 | 1.14 | fast, range 3 | met, core extracted |
-| detector_bias, own row, dark and full scale, ranges 0 and 3 (mV) | at most 2 | 1.99 | 6.16 | fast, range 3 | missed, pending |
-| detector_bias_mismatch, own row, range 3, 30 samples (mV) | at most 2 | 5.82 | 6.09 | typical | missed, pending |
-| detector_reset_kick, own row, range 3 (mV) | at most 2 | 6.00 | 6.23 | fast | missed, pending |
-| amp_headroom, own row, PMOS source margin (mV) | at least 0 | 105 | 141 | slow | met, core extracted |
-| function_out, own row, at `out` through 0.985 (%) | -3 to 3 | -0.68 | -0.32 | fast | met, core extracted |
-| first_frame_out, own row, first reading under `valid` (%) | -3 to 3 | -0.68 | -0.32 | fast | met, core extracted |
-| function_low, own row, 20 nA on range 0 (%) | -3 to 3 | -0.56 | +0.08 | fast | met, core extracted |
-| out_hold, own row, 20 ns after `valid` falls (mV) | at most 1 | 0 | 0.001 | fast | met, core extracted |
-| test_step_out, own row, at `out` through 0.985 (%) | -2 to 2 | 0.21 | 0.54 | typical, range 3 | met, core extracted |
+| gain, open-loop DC gain at mid-swing (dB) | at least 60 | 72.48 | 73.21 | fast | met on the schematic |
+| detector_hold, `det` change over 1.5 V, 1 pF (mV) | at most 2 | 1.079 | 1.52 | fast | met on the schematic |
+| pm_reset, phase margin in reset, each range (deg) | at least 45 | 48.19 | 55.16 | slow range_index=0 | met on the schematic |
+| pm_integrate, phase margin in integration, each range (deg) | at least 45 | 69.68 | 80.59 | slow range_index=3 | met on the schematic |
+| function_typical, charge gain error at `o`, typical (%) | -3 to 3 | -0.564 | -0.564 | typical | met on the schematic |
+| function, charge gain error at `o` (%) | -3 to 3 | -0.665 | -0.484 | fast | met on the schematic |
+| settling, held `out` at `valid` (mV) | at most 1.0 | 0.209 | 0.31 | fast | met on the schematic |
+| inl, each range (% of full scale) | at most 1.0 | 0.0224 | 0.0607 | slow range_index=0 | met on the schematic |
+| inl_stretch (% of full scale) | at most 0.3 | 0.0224 | 0.0607 | slow range_index=0 | met on the schematic (stretch) |
+| test_step, test step against a dark frame, each range (%) | -2 to 2 | -0.525 | 0 | fast range_index=0 | met on the schematic |
+| ratio_2to1, gain ratio 2:1, 3 sigma of 30 samples (%) | -1 to 1 | | 0.19323 | typical, 3sigma of 30 samples | met on the schematic |
+| ratio_4to1, gain ratio 4:1, 3 sigma of 30 samples (%) | -1 to 1 | | 0.2416 | typical, 3sigma of 30 samples | met on the schematic |
+| ratio_8to1, gain ratio 8:1, 3 sigma of 30 samples (%) | -1 to 1 | | 0.23298 | typical, 3sigma of 30 samples | met on the schematic |
+| noise, 1 pF, 27 and 95 C, estimate (e-) | at most 1200 | 722.0 | 801.6 | typical temp=95 | met on the schematic |
+| noise_stretch, 27 C, stretch (e-) | at most 800 | 722.0 | 722.0 | typical temp=27 | met on the schematic (stretch) |
+| power, 3.3 V, 27 C (mW) | at most 1.0 | 0.79 | 0.79 | typical | met on the schematic |
+| model_agreement, model against transistors at full scale (mV) | at most 10 | 1.362 | 2.728 | fast | met on the schematic |
+| logic_bench, failures of the sequencer testbench | 0 | 0 | 0 | typical | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | 0 | typical | met |
+| logic_route, violations after the OpenROAD flow | 0 | 0 | 0 | typical | met |
+| logic_slack_slow, worst slack, slow library (ns) | at least 0 | 0.309 | 0.309 | typical | met |
+| logic_slack_fast, worst slack, fast library (ns) | at least 0 | 0.101 | 0.101 | typical | met |
+| core_area, core area, reported only (um²) | none | 43,388 | 43,388 | the bounding box of integrator_core | measured (stretch) |
+| detector_hold_ranges, own row, `det` change at full scale, every range (mV) | at most 2 | 0.975 | 1.52 | fast range_index=0 | met on the schematic |
+| detector_bias, own row, `det` from `vref` in the window, ranges 0 and 3 (mV) | at most 2 | 2.249 | 6.636 | fast range_index=3 | missed on the schematic |
+| detector_bias_mismatch, own row, `det` from `vref`, range 3, 30 samples (mV) | at most 2 | 6.134 | 6.52 | typical range_index=3 sample 6 | missed on the schematic |
+| detector_reset_kick, own row, `det` at the reset edges, range 3 (mV) | at most 2 | 6.005 | 6.344 | fast range_index=3 | missed on the schematic |
+| detector_kick_dark, own row, `det` at the reset edges after a dark frame (mV) | at most 2 | 0.259 | 0.886 | fast range_index=0 | met on the schematic |
+| amp_headroom, own row, PMOS source margin (mV) | at least 0 | 104.0 | 141.3 | slow | met on the schematic |
+| function_out, own row, charge gain at `out` through 0.976 (%) | -3 to 3 | -1.016 | -0.252 | fast | met on the schematic |
+| first_frame_out, own row, first reading under `valid` (%) | -3 to 3 | -1.016 | -0.252 | fast | met on the schematic |
+| function_low, own row, 20 nA on range 0 (%) | -3 to 3 | -1.056 | 0.144 | fast | met on the schematic |
+| out_hold, own row, `out` 20 ns after `valid` falls (mV) | at most 1 | 0 | 0.001 | typical | met on the schematic |
+| pd_current, own row, power-down current, 27 C (nA) | at most 1000 | 37.35 | 37.35 | typical | met on the schematic |
+| pd_current_hot, own row, power-down current, 95 C (nA) | at most 1000 | 53.38 | 53.38 | typical temp=95 | met on the schematic |
+| pd_det, own row, `det` in power-down (mV) | at most 2 | 1.084 | 1.623 | fast | met on the schematic |
+| wake_error, own row, first reading after `pd` falls (mV) | at most 1 | 0.425 | 0.751 | fast | met on the schematic |
+| wake_frames, own row, `pd` falling to the first `valid` (frames) | at most 10 | 2.454 | 2.454 | typical | met on the schematic |
+| reset_in_window, own row, `det` after `rst_n` falls in a window (mV) | at most 2 | 0.791 | 1.019 | fast | met on the schematic |
+| window_slope, own row, ramps across the window (%) | -1 to 1 | -0.356 | -0.0898 | slow | met on the schematic |
+| test_step_out, own row, test step at `out` through 0.976 (%) | -2 to 2 | -0.59 | 0.174 | fast range_index=0 | met on the schematic |
+| test_det_dip, own row, `det` during the test step (mV) | at most 5 | 0.891 | 1.558 | fast range_index=0 | met on the schematic |
+| guard_test, own row, guard trips in test frames | 0 | 0 | 0 | typical range_index=0 | met on the schematic |
+| guard_full_scale, own row, guard trips at full scale | 0 | 0 | 0 | typical range_index=0 | met on the schematic |
+| guard_mismatch, own row, guard trips, range 3, 30 samples | 0 | 0 | 0 | typical range_index=3 sample 1 | met on the schematic |
+| guard_arm_lag, own row, `arm` after the reference switch's gate (ns) | at least 0 | 33.13 | 94.24 | fast range_index=0 | met on the schematic |
+| guard_trip_point, own row, guard trip point below `vref` (mV) | 30 to 60 | 40.50 | 48.50 | fast | met on the schematic |
+| guard_trip_mismatch, own row, trip point, mean -/+ 3 sigma of 30 samples (mV) | 30 to 60 | 35.45 | 53.88 | typical, 3sigma of 30 samples | met on the schematic |
+| guard_response, own row, guard response (ns) | at most 30 | 14.87 | 14.99 | slow | met on the schematic |
+| guard_flag, own row, wrong `over` levels | 0 | 0 | 0 | typical | met on the schematic |
+| guard_det_load, own row, guard's capacitance on `det` (fF) | at most 20 | 15.48 | 17.26 | fast | met on the schematic |
+| guard_leakage, own row, guard's leakage into `det` (pA) | at most 1 | 5.97e-05 | 0.0112 | fast | met on the schematic |
+| guard_current, own row, guard's supply current (uA) | at most 20 | 15.66 | 16.16 | fast | met on the schematic |
+| overload_flag, own row, wrong `overrange` flags | 0 | 0 | 0 | typical range_index=0 | met on the schematic |
+| overload_det, own row, `det` below `vref` up to 4 x full scale (mV) | at most 200 | 56.89 | 70.28 | slow range_index=3 | met on the schematic |
+| overload_det_far, own row, lowest `det` at 10 x full scale (V) | at least 0.5 | 0.914 | 0.938 | slow range_index=0 | met on the schematic |
+| overload_held, own row, overloaded held change over full scale's (mV) | at least 0 | 619.7 | 1,043 | slow range_index=0 | met on the schematic |
+| overload_recovery, own row, half scale after the overloads (mV) | at most 1 | 0.001 | 0.49 | slow range_index=3 | met on the schematic |
 
-The photodiode bias holds within 2 mV in the dark (@DARK@ mV) but not at
-full scale on range 3 (@R3BIAS@ mV) and, at the fast corner, not on range 0
-(@R0BIAS@ mV), by the photocurrent's drop in the reference path and the
+The photodiode bias holds within 2 mV in the dark (0.06 mV in the window, up
+to 1.06 mV for about 3 ns at the `x` clamp's release) but not at full scale:
+6.18 to 6.64 mV on range 3 and 2.25 to 2.78 mV on range 0 over the corners,
+by the photocurrent's drop in the reference path and the
 amplifier's output current over its gm. Three recorded attempts are in
 `records/attempts/` and the design notes, sections 6.1 and 6.2, and the
 three rows carry `out_of_reach` and stay in `signoff/pending` with their best
@@ -130,7 +158,9 @@ each configuration in `signoff/`):
     python3 -m venv build/venv && build/venv/bin/python -m pip install -r requirements.txt && PATH="$PWD/build/venv/bin:$PATH" make test
 
 `.ci/run` installs the Debian packages it needs, runs the second command
-and prints `signoff/pending`. `make layout` draws the core into
+and prints `signoff/pending`. On a fresh clone with 8 cores it took 55.5 min
+and 303 min of CPU (2026-12-20), over the aim of about 180 min, which
+`signoff/pending` lists. `make layout` draws the core into
 `build/gds/integrator_core.gds`, `make layout-net` extracts it with Magic
 and merges its parallel fingers into the netlist that the benches simulate,
 `make logic` runs the sequencer's
