@@ -47,7 +47,9 @@ The following diagram shows the signal path.
 The circuits are hand-written SPICE on the PDK's thick-oxide devices
 (``sg13_hv_nmos``, ``sg13_hv_pmos``), MIM capacitors (``cap_cmim``, 0.5 pF
 units) and ``rppd`` and ``rhigh`` poly resistors. The integrator core is drawn
-(section 6), and every bench that runs it simulates its extracted netlist.
+(section 6), and every bench that runs it simulates its extracted netlist,
+with the parallel fingers of each transistor merged into one multiplied
+device (``layout/merge_fingers.py``).
 The other blocks are simulated as schematics with estimated wire loads.
 
 2 Pins
@@ -275,6 +277,10 @@ power at 3.3 V, 27 C                            <= 1.0      0.790               
 power-down current, 27 C                        <= 1000     37                                                 nA
 power-down current, 95 C                        <= 1000     53                                                 nA
 ==============================================  ==========  ===============  ===============  ===============  ======
+
+Two rows miss their limit: ``det`` from ``vref`` in the window at full scale
+on ranges 0 and 3, and at the reset edges on range 3, where the figure is
+the window's own offset (section 9). Every other row is met.
 
 The noise estimate at 27 C is made of the following terms, from the
 ``noise`` bench of the same run: the double-sampled amplifier and coupling
