@@ -101,7 +101,10 @@ def merge(text):
         if not inside:
             raise NetlistError(f"transistor outside a subcircuit: {line}")
         name, d, g, s, b, model, params = mos
-        rest = tuple(sorted((k, v) for k, v in params.items() if k not in GEOMETRY))
+        # m and ng are 1 here (parse_mos refuses others); the merged line
+        # writes its own m
+        rest = tuple(sorted((k, v) for k, v in params.items()
+                            if k not in GEOMETRY + ("m", "ng")))
         key = (tuple(sorted((d, s))), g, b, model, rest)
         geometry = {k: number(params[k]) for k in GEOMETRY}
         if key in groups and (d, s) != groups[key]["ds"]:

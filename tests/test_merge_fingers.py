@@ -40,6 +40,15 @@ def test_two_fingers_one_turned_merge_with_their_geometry():
     assert "Cw0 a vss 1e-15" in merged
 
 
+def test_explicit_unit_multiplier_is_not_written_twice():
+    text = (HEAD +
+            "X0 a g b vss sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=10u l=1u m=1 ng=1\n"
+            "X1 a g b vss sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=10u l=1u m=1\n.ends\n")
+    [device] = devices(merge_fingers.merge(text))
+    assert [field for field in device if field.startswith("m=")] == ["m=2"]
+    assert not [field for field in device if field.startswith("ng=")]
+
+
 def test_unequal_geometry_averages_to_the_sum_over_m():
     text = (HEAD +
             "X0 a g b vss sg13_hv_pmos ad=1p pd=4u as=2p ps=6u w=4u l=2u\n"
