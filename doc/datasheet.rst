@@ -380,7 +380,8 @@ so its INL is its seeded noise, 0.003 to 0.025 % of full scale.
 ``rtl/rssi_sequencer.sv`` is synthesised and routed by the kit's stock
 OpenROAD flow (``make flow``, ``flow/run_flow.py``) and timed at the kit's
 slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5 % derate
-at the 4 MHz clock, both edges used. The flow ends with no violations,
+at the 4 MHz clock, both edges used. In the CI run (2026-12-20) the flow
+ends with no violations,
 and the worst slack is +0.309 ns at the slow and +0.101 ns at the fast
 library. The phase outputs are held to 25 ns after their clock edge, so the
 2 us window moves by at most 1.25 %. The testbench

@@ -681,7 +681,12 @@ named. The figures of the finished design are those of the README.
    and whose mismatch the kit scales with m*w*l, then took 71 s with the
    same figures to 0.001 %. The merge is ``layout/merge_fingers.py``, run
    on Magic's extraction by ``make layout-net``, and signoff simulates its
-   netlist as the project's own extraction. In the first whole run at
+   netlist as the project's own extraction. Run first inside ``make
+   layout``, the extraction stopped the build of the planted layout fault
+   ``layout_group``, whose layout no longer matches the schematic, so that
+   fault could not reach LVS; the merged netlist is now a target of its
+   own, ``layout-net``, which the channel's faults build and the core's
+   fault does not. In the first whole run at
    1e-3, one 8 ns step across the sample's edge set the guard's latch at the
    slow corner, and the test step on range 2 read 101.5 % high with a trip
    (``test_mode``), and range 0 tripped at start-up. At 3e-4 both runs read
