@@ -129,11 +129,14 @@ fall in about 30 ns, and its park lines rise in about 150 ns, so select and
 park switches break before they make.
 
 In the 1 pF range a full-scale current of 0.75 uA moves ``o`` by 1.5 V over
-the window, and the ranges scale by 2. The change at ``out`` is the change of
-``o`` times the output-path gain, stated as 0.976: the two followers and the
-capacitive dividers of Cls and C2. Against it the charge gain at ``out``
-reads -1.02 to -0.25 % and the test step at ``out`` -0.59 to +0.17 % (``channel`` and
-``test_mode``, three corners, core extracted).
+the window with the nominal MIM capacitance; the MIM corners scale that
+change inversely, and the ranges scale it by 2. The change at ``out`` is the
+change of ``o`` times the output-path gain, stated as 0.976: the two
+followers and the capacitive dividers of Cls and C2. Against 0.976 times
+I*t over the corner's own feedback capacitance, the charge gain at ``out``
+reads -1.02 to -0.25 % (``channel``, three corners, core extracted). The
+test step at ``out`` reads -0.59 to +0.17 % against 0.976 (``test_mode``,
+three corners, core extracted).
 
 The figure shows the phases of a test frame as the sequencer makes them in
 Icarus Verilog (``make figures``, ``scripts/plot_timing.py``).
@@ -225,6 +228,12 @@ value over them is given. The gain ratios, the guard's mismatch rows, noise,
 power and the power-down current are specified at the typical corner only.
 The phase margins come from a bench that repeats the core's network around
 a probe as schematic, with the loads that extraction gives.
+
+The charge-gain rows (at ``o``, at ``out`` through 0.976, the first reading
+under ``valid`` and 20 nA against a dark frame) are taken against I*t over
+the corner's own feedback capacitance, two MIM units at the corner's area
+capacitance. Against the nominal capacitance, the gain follows the MIM's
+spread (+10 % at slow, -10 % at fast) in inverse proportion.
 
 ==============================================  ==========  ===============  ===============  ===============  ======
 Characteristic                                  Limit       typical          slow             fast             Unit

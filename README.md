@@ -64,8 +64,8 @@ PASS.
 | detector_hold, `det` change over 1.5 V, 1 pF (mV) | at most 2 | 1.079 | 1.52 | fast | met on the schematic |
 | pm_reset, phase margin in reset, each range (deg) | at least 45 | 48.19 | 55.16 | slow range_index=0 | met on the schematic |
 | pm_integrate, phase margin in integration, each range (deg) | at least 45 | 69.68 | 80.59 | slow range_index=3 | met on the schematic |
-| function_typical, charge gain error at `o`, typical (%) | -3 to 3 | -0.564 | -0.564 | typical | met on the schematic |
-| function, charge gain error at `o` (%) | -3 to 3 | -0.665 | -0.484 | fast | met on the schematic |
+| function_typical, charge gain error at `o` against the corner's own Cf, typical (%) | -3 to 3 | -0.564 | -0.564 | typical | met on the schematic |
+| function, charge gain error at `o` against the corner's own Cf (%) | -3 to 3 | -0.665 | -0.484 | fast | met on the schematic |
 | settling, held `out` at `valid` (mV) | at most 1.0 | 0.209 | 0.31 | fast | met on the schematic |
 | inl, each range (% of full scale) | at most 1.0 | 0.0224 | 0.0607 | slow range_index=0 | met on the schematic |
 | inl_stretch (% of full scale) | at most 0.3 | 0.0224 | 0.0607 | slow range_index=0 | met on the schematic (stretch) |
@@ -89,9 +89,9 @@ PASS.
 | detector_reset_kick, own row, `det` at the reset edges, range 3 (mV) | at most 2 | 6.005 | 6.344 | fast range_index=3 | missed on the schematic |
 | detector_kick_dark, own row, `det` at the reset edges after a dark frame (mV) | at most 2 | 0.259 | 0.886 | fast range_index=0 | met on the schematic |
 | amp_headroom, own row, PMOS source margin (mV) | at least 0 | 104.0 | 141.3 | slow | met on the schematic |
-| function_out, own row, charge gain at `out` through 0.976 (%) | -3 to 3 | -1.016 | -0.252 | fast | met on the schematic |
-| first_frame_out, own row, first reading under `valid` (%) | -3 to 3 | -1.016 | -0.252 | fast | met on the schematic |
-| function_low, own row, 20 nA on range 0 (%) | -3 to 3 | -1.056 | 0.144 | fast | met on the schematic |
+| function_out, own row, charge gain at `out` through 0.976 against the corner's own Cf (%) | -3 to 3 | -1.016 | -0.252 | fast | met on the schematic |
+| first_frame_out, own row, first reading under `valid` against the corner's own Cf (%) | -3 to 3 | -1.016 | -0.252 | fast | met on the schematic |
+| function_low, own row, 20 nA on range 0 against the corner's own Cf (%) | -3 to 3 | -1.056 | 0.144 | fast | met on the schematic |
 | out_hold, own row, `out` 20 ns after `valid` falls (mV) | at most 1 | 0 | 0.001 | typical | met on the schematic |
 | pd_current, own row, power-down current, 27 C (nA) | at most 1000 | 37.35 | 37.35 | typical | met on the schematic |
 | pd_current_hot, own row, power-down current, 95 C (nA) | at most 1000 | 53.38 | 53.38 | typical temp=95 | met on the schematic |
