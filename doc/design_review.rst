@@ -442,12 +442,12 @@ noted.
        budget is 30 ns.
      - Own row ``guard_response``: 14.9 to 15.0 ns, met.
    * - B12
-     - The charge-gain figures did not name their reference, I*t over the
-       corner's own Cf; against the nominal 1 pF they follow the MIM's
-       spread inversely.
+     - The charge-gain figures did not name their reference, the corner's
+       own Cf; against the nominal 1 pF they follow the MIM's spread
+       inversely.
      - correction
-     - The datasheet and README name the reference.
-     - None; documents only.
+     - Datasheet and README name it.
+     - Found after this review, in runs outside CI; documents only.
 
 6 Review of the overload guard, power-down, hold and window as built
 --------------------------------------------------------------------
