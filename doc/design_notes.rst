@@ -458,6 +458,23 @@ the runs of 2026-12-20 on the commit that adds the crossed corners.
    as 0.68 um, so the legs are cut for the mean, which leaves both within
    1 % of the schematic.
 
+8.5 Substrate ties out of reach
+   The kit's rule LU.b bounds the distance from any part of an N+ Activ
+   outside an NWell to a substrate tie at 20 um. The taps of the row were
+   1 um squares at its top, so the bottom of the amplifier's two rows lay
+   22.7 um (M2) and 21.3 um (M1) from a tie, and the far corner of the
+   bank's 8 um switch ``Mdn`` 20.4 um. The kit's KLayout deck sizes the ties
+   by 20 um and flags only an Activ that touches none of them, so DRC
+   passed. The taps beside M1 and M2 now run the height of both rows, and
+   the tap before ``Mbpd`` reaches 8 um down. ``layout/tie_reach.py``
+   bounds the distance from every part of each MOS's Activ to the ties of
+   its own well or of the substrate, on a 0.1 um grid plus half the grid's
+   diagonal, and the layout script stops above 20 um: ``make layout`` now
+   gives at most 19.24 um in the substrate (``Mdn``) and 15.21 um in an
+   NWell (the bank's ``Mdp``). No wiring capacitance between two nets of
+   the extraction moved by more than 0.36 fF (``amp_in`` to ``vss``), and
+   ``core_gain`` stayed at 72.49 to 73.21 dB.
+
 9 Model and sequencer
 ---------------------
 

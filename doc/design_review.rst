@@ -448,6 +448,18 @@ noted.
      - correction
      - Datasheet and README name it.
      - Found after this review, in runs outside CI; documents only.
+   * - B13
+     - Parts of the N+ Activ of M1, M2 and the bank's largest switch lay
+       21.3, 22.7 and 20.4 um from the nearest substrate tie, beyond the
+       20 um of the kit's rule LU.b; the kit's KLayout deck flags only an
+       Activ with no part within that reach.
+     - medium
+     - Taps the height of the amplifier's two rows, an 8 um tap in the
+       bank, and a measure in the layout script that stops above 20 um
+       (design notes, 8.5).
+     - Found after this review, by a KLayout check of the rule outside CI.
+       ``make layout``: at most 19.24 um in the substrate and 15.21 um in
+       an NWell; ``tests/test_tie_reach.py``.
 
 6 Review of the overload guard, power-down, hold and window as built
 --------------------------------------------------------------------

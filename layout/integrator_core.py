@@ -9,6 +9,9 @@
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from tie_reach import farthest  # noqa: E402
+
 try:
     import pya
 except ImportError:
@@ -145,7 +148,8 @@ ROW = [
     ("Mcd",  "n", "fb en_c dc",      2.0, 0.45),
     ("ptap", "vss"),
     ("Mdd",  "n", "fb en_d dd",      4.0, 0.45),
-    ("ptap", "vss"),
+    # tall enough to keep Mdn's far corner within 20 um of a tie (LU.b)
+    ("ptap", "vss", 8.0),
     ("Mbpd", "n", "db en_b_n vref",  1.0, 0.45),
     ("Mcpd", "n", "dc en_c_n vref",  1.0, 0.45),
     ("Mdpd", "n", "dd en_d_n vref",  1.0, 0.45),
@@ -198,13 +202,15 @@ ROW = [
     ("ptap", "vss"),
     ("Mthi", "n", "tp tp_hi_g vref", 1.0, 0.45),
     ("Mtlo", "n", "tp tp_lo vss",    1.0, 1.0),
-    ("ptap", "vss"),
 
-    # Amplifier under Cc, input device first
+    # Amplifier under Cc, input device first. Its taps run the whole height
+    # of its two rows, which keeps the middle of M2's lower row within 20 um
+    # of a tie (LU.b).
+    ("ptap", "vss", 21.6),
     ("M1",   "n", "d1 amp_in vss",  200.0, 0.45, 20, 2),
-    ("ptap", "vss"),
+    ("ptap", "vss", 21.6),
     ("M2",   "n", "o vcn d1",       240.0, 1.0, 24, 2),
-    ("ptap", "vss"),
+    ("ptap", "vss", 21.6),
 
     # Auto-zero switch, its dummies and their inverter. az_d steps by 3.3 V
     # just after Maz opens, so each fF from az_d to amp_in puts about 0.6 mV
@@ -246,6 +252,7 @@ ROW_TOP       = 26.1      # top of every activ, pins level with the rhigh ends
 # LVS counts each rhigh bend as 1.18 um of length and the model as 0.68 um.
 # Legs are cut for the mean, which leaves both within 1 % of the schematic.
 BEND          = 0.93
+LATCHUP_REACH = 20.0      # any part of a MOS's activ to a tie of its well (LU.a, LU.b)
 GAP           = 1.0       # activ to activ, room for the next gate riser
 GAP_WELL      = 2.0       # across a well edge (NW.d1 0.62 outside 1.0 of well)
 GAP_RESISTOR  = 1.2
@@ -530,9 +537,12 @@ def draw_tap(drawing, x, y, kind, net, height=1.0):
 
 def draw_row(drawing, y):
     """Places the row left to right; returns its pins, the pins to be
-    strapped and its right edge."""
+    strapped, its right edge, and the diffusions and ties of the substrate
+    and of each well, as (parts, ties) pairs."""
     pins, straps = [], []
     runs, wells = [], []
+    substrate = ([], [])
+    well_ties = []
     cursor, previous, tap = None, None, None
     for entry in ROW:
         if entry[0] == "at":
@@ -566,6 +576,13 @@ def draw_row(drawing, y):
         for box in boxes[1:]:
             extent += box
         cursor = extent.right
+        if side == "p" and previous != "p":
+            well_ties.append(([], []))
+        region = well_ties[-1] if side == "p" else substrate
+        if kind in ("n", "p"):
+            region[0].extend((entry[0], (b.left, b.bottom, b.right, b.top)) for b in boxes)
+        elif kind in ("ptap", "ntap"):
+            region[1].extend((b.left, b.bottom, b.right, b.top) for b in boxes)
         tap = x if kind in ("ptap", "ntap") else None
 
         # Consecutive MOS and taps share one thick-oxide box, and
@@ -590,7 +607,7 @@ def draw_row(drawing, y):
     for well in wells:
         drawing.box("NWell", well.left - WELL_MARGIN, well.bottom - WELL_MARGIN,
                     well.right + WELL_MARGIN, well.top + WELL_MARGIN)
-    return pins, straps, cursor
+    return pins, straps, cursor, [substrate] + well_ties
 
 
 # ----------------------------------------------------------------------------
@@ -705,8 +722,14 @@ def main():
     # channel once the number of tracks is known.
     row = drawing.layout.create_cell("row")
     drawing.cell = row
-    pins, straps, right = draw_row(drawing, 0.0)
+    pins, straps, right, regions = draw_row(drawing, 0.0)
     drawing.cell = drawing.top
+    substrate = farthest(*regions[0])
+    well = max(farthest(parts, ties) for parts, ties in regions[1:] if parts)
+    worst = max(substrate, well)
+    if worst[0] > LATCHUP_REACH:
+        raise ValueError(f"diffusion of {worst[1]} lies {worst[0]:.2f} um from a tie of its well, "
+                         f"beyond the {LATCHUP_REACH:g} um of LU.a and LU.b")
     tracks, count = assign_tracks(pins, set(buses.places))
     row_top = max(y for _, _, y in pins) + PAD_TOP
     shift = TRACK_TOP - (count - 1) * TRACK_PITCH - TRACK_W / 2 - ROW_CLEARANCE - row_top
@@ -722,6 +745,8 @@ def main():
     box = drawing.top.dbbox()
     print(f"wrote {output}")
     print(f"{len(pins)} pins on {count} tracks, row ends at x = {right:.1f} um")
+    print(f"farthest diffusion from a tie: {substrate[0]:.2f} um in the substrate ({substrate[1]}), "
+          f"{well[0]:.2f} um in an NWell ({well[1]})")
     print(f"core {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")
 
 

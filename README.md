@@ -180,7 +180,7 @@ not run, into `build/records/` and `build/sweeps/`.
 | `tb/` | the sequencer's testbench and reset test |
 | `flow/` | the OpenROAD flow of the sequencer: configuration, constraints, script |
 | `benches/` | ngspice decks, one a bench, and their shared stimuli |
-| `layout/` | the layout script of the integrator core and the finger merge of its extraction |
+| `layout/` | the layout script of the integrator core, its measure of the distance from each diffusion to a tie, and the finger merge of its extraction |
 | `rssi/` | measurement code that the benches' post scripts run |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `records/` | configurations of the recorded runs, off the sign-off corners |
