@@ -473,7 +473,13 @@ the runs of 2026-12-20 on the commit that adds the crossed corners.
    gives at most 19.24 um in the substrate (``Mdn``) and 15.21 um in an
    NWell (the bank's ``Mdp``). No wiring capacitance between two nets of
    the extraction moved by more than 0.36 fF (``amp_in`` to ``vss``), and
-   ``core_gain`` stayed at 72.49 to 73.21 dB.
+   ``core_gain`` stayed at 72.49 to 73.21 dB. That small shift stopped
+   mismatch sample 17 of ``integrate`` with 'timestep too small' on ``out``
+   at 0.765 us, 15 ns after the detector switch's edge; a ``gmin`` of
+   0.1 pS in place of the default 1 pS clears it and moved no voltage that
+   sample 16 measures by more than 0.3 uV. A ``vntol`` of 5 uV or an
+   ``abstol`` of 10 pA clears it too, and 50 iterations a time point
+   (``itl4``) do not.
 
 9 Model and sequencer
 ---------------------
