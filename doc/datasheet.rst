@@ -319,10 +319,10 @@ PCells: the 16 bank units in a 4 x 4 common centroid inside a ring of dummy
 units, Cc and Ct beside them, and one row of devices below the buses. It is
 218.8 by 198.3 um, 43,388 um², and ``signoff run signoff/integrator_core.toml`` passes DRC, LVS and
 the extracted open-loop gain (row ``core_gain``, 72.5 to 73.2 dB over the three corners).
-Every part of each MOS's Activ lies within the 20 um of the kit's latch-up
-rules LU.a and LU.b of a tie of its well or of the substrate: ``make layout``
-measures at most 19.24 um in the substrate and 15.21 um in an NWell, and
-stops above 20 um.
+Every part of each MOS's Activ lies within 20 um of a tie of its well or of
+the substrate, as the kit's latch-up rules LU.a and LU.b ask: ``make layout``
+bounds the distance at 19.24 um in the substrate and 15.21 um in an NWell,
+and stops above 20 um.
 
 .. image:: integrator_core_layout.png
 
