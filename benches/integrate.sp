@@ -39,6 +39,12 @@ Brep  rep_gate 0 V = v(xdut.vbp)
 Vrep  rep_drain 0 {vdd - 0.4}
 Xrep  rep_drain rep_gate vdda vdda sg13_hv_pmos w=120u l=2u ng=30
 
+* The bench reads det to tens of uV, so its voltage tolerance is 5 uV
+* against the project's 10 uV. At 10 uV mismatch sample 17 stops with
+* 'timestep too small' on out at 0.765 us, 15 ns after the detector
+* switch's edge.
+.option vntol=5e-6
+
 .nodeset v(xdut.xsh.h)=0.6 v(xdut.xsh.hs)=0.6 v(xdut.z)=0
 .save v(det) v(vref) v(vdda) v(xdut.o) v(xdut.trip) v(xdut.arm) v(xdut.clamp) v(xdut.sample) v(xdut.xcore.rst_g) v(xdut.xcore.xamp_p1)
 .save @n.xrep.nsg13_hv_pmos[vdss]

@@ -475,12 +475,16 @@ the runs of 2026-12-20 on the commit that adds the crossed corners.
    the extraction moved by more than 0.36 fF (``amp_in`` to ``vss``), and
    ``core_gain`` stayed at 72.49 to 73.21 dB. That small shift stopped
    mismatch sample 17 of ``integrate`` with 'timestep too small' on ``out``
-   at 0.765 us, 15 ns after the detector switch's edge. A ``gmin`` of
-   0.1 pS in place of the default 1 pS cleared it, but then sample 12 of
-   ``guard`` stopped on ``vref`` at 1.50 us, and 50 iterations a time point
-   (``itl4``) cleared neither. An absolute voltage tolerance of 5 uV in
-   place of 10 uV (``vntol``, note 10.9) clears both, for 0.1 % more time
-   points in sample 16 of ``integrate``.
+   at 0.765 us, 15 ns after the detector switch's edge. The two changes of
+   the channel's own solver settings that cleared it and were run through
+   CI each stopped another run, of a bench that does not hold the core: a
+   ``gmin`` of 0.1 pS stopped sample 12 of ``guard`` on ``vref`` at
+   1.50 us, and a ``vntol`` of 5 uV its sample 23 at 0.65 us, at the
+   guard's trip. 50 and 100 iterations a time point (``itl4``) cleared
+   neither ``integrate``'s sample 17 nor ``guard``'s sample 23.
+   ``integrate``, which reads ``det`` to tens of uV, now sets a ``vntol``
+   of 5 uV of its own, which clears its sample 17 and took 0.1 % more time
+   points in its sample 16, and every other bench keeps 10 uV (note 10.9).
 
 9 Model and sequencer
 ---------------------
@@ -720,8 +724,8 @@ named. The figures of the finished design are those of the README.
    (``integrate``, sample 17) and one at the latch's clear (``guard``,
    sample 12); both ran at 1e-4 and at 2e-4, and with ``trtol`` of 1, and
    an absolute voltage tolerance of 10 uV (against the 300 uV that the
-   relative one allows at 1 V) cleared both, so ``vntol`` was 1e-5 (5e-6
-   since note 8.5). A
+   relative one allows at 1 V) clears both, so ``vntol`` is 1e-5 (the
+   ``integrate`` bench sets 5e-6, note 8.5). A
    ``test_mode`` run at 3e-4 with a 50 ns step limit took 21 % fewer
    points but more iterations a point, and the sequencer's output delay and
    edges in the ``channel`` bench changed neither its 13,770 points nor its
