@@ -227,7 +227,12 @@ extracted and the other blocks as schematics, over the typical (tt, 3.3 V,
 value over them is given. The gain ratios, the guard's mismatch rows, noise,
 power and the power-down current are specified at the typical corner only.
 The phase margins come from a bench that repeats the core's network around
-a probe as schematic, with the loads that extraction gives.
+a probe as schematic, with the loads that extraction gives. The CI run of
+the present design on a fresh clone (2026-12-24), whose core has taller
+substrate taps (design notes, section 8.5), gave every row the same status;
+of each row's least and greatest value over the corners, none moved by more
+than 1.2 % (``model_agreement``'s greatest, 2.728 to 2.76 mV) or, where it
+was 0, by more than 0.0002. The table's single corners were not compared.
 
 The charge-gain rows (at ``o``, at ``out`` through 0.976, the first reading
 under ``valid`` and 20 nA against a dark frame) are taken against I*t over

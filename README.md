@@ -56,7 +56,11 @@ and, where the row asks for them, ranges, temperatures and 30 mismatch
 samples; for the gain ratios the greatest is the mean plus 3 sigma.
 `signoff run signoff/integrator_core.toml` signs the drawn core off alone:
 DRC clean, LVS match and `core_gain` 72.49 to 73.21 dB extracted, SIGNOFF
-PASS.
+PASS. The CI run of the present design on a fresh clone (2026-12-24), whose
+core has taller substrate taps (design notes, section 8.5), gave every row
+the status in the table, and no least or greatest value moved by more than
+1.2 % (model_agreement's greatest, 2.728 to 2.76 mV) or, where the table
+gives 0, by more than 0.0002.
 
 | Row | Limit | Least | Greatest | Worst at | Status |
 |---|---|---|---|---|---|
