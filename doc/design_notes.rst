@@ -473,7 +473,10 @@ the runs of 2026-12-20 on the commit that adds the crossed corners.
    gives at most 19.24 um in the substrate (``Mdn``) and 15.21 um in an
    NWell (the bank's ``Mdp``). No wiring capacitance between two nets of
    the extraction moved by more than 0.36 fF (``amp_in`` to ``vss``), and
-   ``core_gain`` stayed at 72.49 to 73.21 dB. That small shift stopped
+   ``core_gain`` stayed at 72.49 to 73.21 dB (``signoff run
+   signoff/integrator_core.toml``, extracted, 2026-12-24). The figures of
+   the runs below come from the CI runs of 2026-12-24 and from ngspice
+   runs of their decks, with the core extracted. That small shift stopped
    mismatch sample 17 of ``integrate`` with 'timestep too small' on ``out``
    at 0.765 us, 15 ns after the detector switch's edge. The two changes of
    the channel's own solver settings that cleared it and were run through
